@@ -1,0 +1,140 @@
+CLARE IA follower loop gain: each follower loop broken at its shunt gate, 0 and 100 mV input
+* The loop of each flipped voltage follower runs from the shunt gate G through the shunt and
+* its cascode to X, through the PMOS follower to its drain Y, and back to G. clare_ia_core is
+* the cell with Y and G of each side as separate ports (clare_ia joins them), so the break
+* sits between two nets of the cell and every load of the cell stays where it is: the gates
+* of the shunt and of its copy on G, the follower's drain and the sink on Y, R1, the other
+* follower, the fold and the output.
+* The break is Middlebrook's double injection: a 0 V source vpr from G (+) to Y (-) carries
+* the voltage injection, and a current source ipr into G the current injection. One copy of
+* the surroundings takes each injection, so one AC run (one operating point) serves all:
+*   Tv = -v(Y)/v(G) in the voltage copy,  Ti = i(vpr)/(1 - i(vpr)) in the current copy,
+*   T  = (Tv Ti - 1)/(Tv + Ti + 2),
+* the loop gain at the cut whatever the impedances on its two sides (checked on a toy loop).
+* pm_deg = 180 + phase(T) where |T| falls through 1. The loop that is not measured is closed
+* through its own 0 V source.
+* A plain clare_ia in the same surroundings checks that the open cell with both breaks shorted
+* sits at the same operating point (op_match_ppm: the copy currents of the two, in ppm).
+.param vd=0
+
+* the surroundings of the amplifier
+* inputs: vin_n held at 0.9 V through the stimulator's 100 Ohm; vin_p at 0.9 V + vd through
+* 100 kOhm, the highest tissue resistance of the range (at loop frequencies the electrode
+* capacitors are shorts, so vin_p sees the tissue in series with vin_n's source)
+* reference: 1.2 V through 500 Ohm, loaded by the ladder
+* bias: 1 uA sunk from the ibias pin, 100 MOhm output resistance; the test mux in normal mode with C_bus on amp
+.subckt ia_rig vdd params: vd=0 vacp=0 iacp=0 vacn=0 iacn=0
+vsp srcp 0 {0.9+vd}
+rsp srcp vin_p 100k
+vsn srcn 0 0.9
+rsn srcn vin_n 100
+vref vref_src 0 1.2
+rref vref_src vref 500
+xladder vref tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 clare_ladder
+iib ibias 0 1u
+rib ibias 0 100meg
+xmux amp 0 bus 0 vdd vdd 0 clare_mux
+xo vin_p vin_n vref amp ibias pbias vdd 0 yp gp yn gn clare_ia_core
+vprp gp yp dc 0 ac {vacp}
+iprp 0 gp dc 0 ac {iacp}
+vprn gn yn dc 0 ac {vacn}
+iprn 0 gn dc 0 ac {iacn}
+.ends ia_rig
+
+* the same surroundings around the plain cell
+.subckt ia_plain vdd params: vd=0
+vsp srcp 0 {0.9+vd}
+rsp srcp vin_p 100k
+vsn srcn 0 0.9
+rsn srcn vin_n 100
+vref vref_src 0 1.2
+rref vref_src vref 500
+xladder vref tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 clare_ladder
+iib ibias 0 1u
+rib ibias 0 100meg
+xmux amp 0 bus 0 vdd vdd 0 clare_mux
+xr vin_p vin_n vref amp ibias pbias vdd 0 clare_ia
+.ends ia_plain
+
+vdd vdd 0 {vdd}
+
+* side p and side n, voltage (v) and current (i) injection, at 0 and 100 mV
+xpv0 vdd ia_rig vd=0 vacp=1
+xpi0 vdd ia_rig vd=0 iacp=1
+xnv0 vdd ia_rig vd=0 vacn=1
+xni0 vdd ia_rig vd=0 iacn=1
+xpv1 vdd ia_rig vd=0.1 vacp=1
+xpi1 vdd ia_rig vd=0.1 iacp=1
+xnv1 vdd ia_rig vd=0.1 vacn=1
+xni1 vdd ia_rig vd=0.1 iacn=1
+xref0 vdd ia_plain vd=0
+xref1 vdd ia_plain vd=0.1
+
+.control
+ac dec 20 100k 300meg
+* after the AC run the devices hold their operating point: compare the copy currents of the
+* open cell (breaks shorted at DC) with those of the plain cell, in ppm
+let m0 = abs(@n.xpv0.xo.xmcn.nsg13_hv_nmos[ids]/@n.xref0.xr.xcore.xmcn.nsg13_hv_nmos[ids] - 1) + abs(@n.xpv0.xo.xmcp.nsg13_hv_nmos[ids]/@n.xref0.xr.xcore.xmcp.nsg13_hv_nmos[ids] - 1)
+let op_match_ppm = 1e6*m0
+echo "op_match_ppm = $&op_match_ppm"
+let m1 = abs(@n.xpv1.xo.xmcn.nsg13_hv_nmos[ids]/@n.xref1.xr.xcore.xmcn.nsg13_hv_nmos[ids] - 1) + abs(@n.xpv1.xo.xmcp.nsg13_hv_nmos[ids]/@n.xref1.xr.xcore.xmcp.nsg13_hv_nmos[ids] - 1)
+let op_match_ppm = 1e6*m1
+echo "op_match_ppm = $&op_match_ppm"
+* side p, 0 mV
+let tv = -v(xpv0.yp)/v(xpv0.gp)
+let ia = i(v.xpi0.vprp)
+let ti = ia/(1 - ia)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=fu_hz
+let pm_deg = 180 + ph_deg
+let loop_db = tdb[0]
+let fu_mhz = fu_hz/1e6
+echo "side p, 0 mV: loop gain $&loop_db dB at 100 kHz, unity at $&fu_mhz MHz"
+echo "pm_deg = $&pm_deg"
+* side n, 0 mV
+let tv = -v(xnv0.yn)/v(xnv0.gn)
+let ia = i(v.xni0.vprn)
+let ti = ia/(1 - ia)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=fu_hz
+let pm_deg = 180 + ph_deg
+let loop_db = tdb[0]
+let fu_mhz = fu_hz/1e6
+echo "side n, 0 mV: loop gain $&loop_db dB at 100 kHz, unity at $&fu_mhz MHz"
+echo "pm_deg = $&pm_deg"
+* side p, 100 mV
+let tv = -v(xpv1.yp)/v(xpv1.gp)
+let ia = i(v.xpi1.vprp)
+let ti = ia/(1 - ia)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=fu_hz
+let pm_deg = 180 + ph_deg
+let loop_db = tdb[0]
+let fu_mhz = fu_hz/1e6
+echo "side p, 100 mV: loop gain $&loop_db dB at 100 kHz, unity at $&fu_mhz MHz"
+echo "pm_deg = $&pm_deg"
+* side n, 100 mV
+let tv = -v(xnv1.yn)/v(xnv1.gn)
+let ia = i(v.xni1.vprn)
+let ti = ia/(1 - ia)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=fu_hz
+let pm_deg = 180 + ph_deg
+let loop_db = tdb[0]
+let fu_mhz = fu_hz/1e6
+echo "side n, 100 mV: loop gain $&loop_db dB at 100 kHz, unity at $&fu_mhz MHz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,49 @@
+CLARE supply current over one whole biphasic measurement at 92.5 kOhm, after a supply ramp
+.include ../cells/clare_channel.sp
+.include channel_fixture.inc
+.include encoder_cosim.inc
+.param rtissue=92.5k vref_v=1.2
+
+* bias current into the channel
+iib ibias 0 pwl(0 0 5u 1u)
+rib ibias 0 100meg
+
+* supplies ramp up over 5 us
+vdd vdd_src 0 pwl(0 0 5u {vdd})
+rdd vdd_src vdd 1
+vdd_d vdd_d_src 0 pwl(0 0 5u {vdd_d})
+rdd_d vdd_d_src vdd_d 1
+
+* phase one from 20 us, phase two from 40 us
+istim 0 vin_p pwl(0 0 20u 0 20.1u 1u 40u 1u 40.1u -1u 60u -1u 60.1u 0)
+
+* strobe 10 us into phase one, capture 100 ns after its edge
+vstrobe strobe_src 0 pwl(0 0 30u 0 30.001u {vdd_d} 30.051u {vdd_d} 30.052u 0)
+rstrobe strobe_src strobe 1k
+vrst rst_src 0 pwl(0 0 6u 0 6.001u {vdd_d})
+rrst rst_src rst_n 1k
+vcapture capture_src 0 pwl(0 0 30.08u 0 30.081u {vdd_d} 30.10u {vdd_d} 30.101u 0)
+rcapture capture_src capture 1k
+vclk clk_src 0 pwl(0 0 30.09u 0 30.091u {vdd_d} 30.10u {vdd_d} 30.101u 0 30.11u 0 30.111u {vdd_d} 30.12u {vdd_d} 30.121u 0)
+rclk clk_src clk 1k
+
+* At -20 C the comparators' idle tail nodes leak too little for a plain operating point,
+* and ngspice fell back to a transient one. A 1 TOhm shunt on each node (under 4 pA) fixes it.
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+tran 10n 60.2u uic
+meas tran i_vdd avg i(vdd) from=20u to=60u
+meas tran i_vdd_d avg i(vdd_d) from=20u to=60u
+meas tran i_vref avg i(vref) from=20u to=60u
+meas tran amp_start find v(xchan.amp) at=19.9u
+let idd_ua = -(i_vdd + i_vdd_d + i_vref) * 1e6
+let vdd_ua = -i_vdd * 1e6
+let vdd_d_ua = -i_vdd_d * 1e6
+let vref_ua = -i_vref * 1e6
+echo "idd_ua = $&idd_ua"
+echo "vdd_ua = $&vdd_ua"
+echo "vdd_d_ua = $&vdd_d_ua"
+echo "vref_ua = $&vref_ua"
+rusage all
+.endc
+.end

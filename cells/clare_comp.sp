@@ -1,0 +1,81 @@
+* clare_comp: PMOS-input latch-type sense amplifier with untrimmed offset, NOR hold latch
+.subckt clare_comp inp inn strobe strobe_b pbias t vdd vdd_d vss
+
+* tail
+* The tail's drain drops by a volt or more at each strobe and pulls pbias through the
+* source's gate, and seven tails share pbias with a 1 uA diode. We hold pbias to vdd
+* with a local MOS capacitor, which keeps the kick near 15 mV instead of 0.1 V.
+* 200 um^2, about 0.8 pF inverted (sizing table, L 4 um, 3.1 fF/um^2 in saturation),
+* a third of the area of a MIM capacitor
+xdecouple vdd pbias vdd vdd sg13_hv_pmos w=20u l=10u ng=2
+* ten units of the w=2u l=2u bias diode give 10 uA
+xsource tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=10
+* small, so little charge sits on the tail when it opens
+xswitch common strobe_b tail vdd sg13_hv_pmos w=1u l=0.5u
+
+* input pair
+* gm/ID 11.5 at 5 uA, L 0.5 um (sizing table), W L of 4 um^2 for 3.2 mV pair sigma
+xin_p sense_p inp common common sg13_hv_pmos w=8u l=0.5u ng=2
+xin_n sense_n inn common common sg13_hv_pmos w=8u l=0.5u ng=2
+
+* latch
+* The pair drives the NMOS latch directly. A PMOS latch stacked under the pair would
+* lift the pair's drains to VTn + |VTp| before regeneration, above the 1.1 V where the
+* pair leaves saturation at the T7 tap (0.40 V). Here they regenerate near VTn.
+* 7 mV sigma at 2 um^2, divided by the integration gain of 4.7 to 6.5
+xlatch_p sense_p sense_n vss vss sg13_hv_nmos w=2u l=1u
+xlatch_n sense_n sense_p vss vss sg13_hv_nmos w=2u l=1u
+
+* reset
+* The reset gates come from strobe through a local inverter, so they open about 0.2 ns
+* after the tail switch has closed and the first of the tail's charge goes to ground.
+* 0.5/1, 4.7 fF on strobe, 0.13 ns into the reset gates (delay table)
+xrst_n rst strobe vss vss sg13_hv_nmos w=0.5u l=1u
+xrst_p rst strobe vdd vdd sg13_hv_pmos w=0.5u l=1u
+xreset_p sense_p rst vss vss sg13_hv_nmos w=1u l=0.6u
+xreset_n sense_n rst vss vss sg13_hv_nmos w=1u l=0.6u
+
+* winner detectors
+* The winning node only rises to the pair's source, 1.2 V at T7 at ff_cold, so the
+* detectors switch low, a strong NMOS against a weak PMOS (delay table, 2/0.6 with
+* 0.5/2). They also give both sense nodes the same load whatever the hold latch holds.
+xdetect_pn level_p sense_p vss vss sg13_hv_nmos w=2u l=0.6u
+xdetect_pp level_p sense_p vdd vdd sg13_hv_pmos w=0.5u l=2u
+xdetect_nn level_n sense_n vss vss sg13_hv_nmos w=2u l=0.6u
+xdetect_np level_n sense_n vdd vdd sg13_hv_pmos w=0.5u l=2u
+* 1/0.6 with 2/0.5, 70 ps into the latch gates (delay table)
+xclear_n clear level_p vss vss sg13_hv_nmos w=1u l=0.6u
+xclear_p clear level_p vdd vdd sg13_hv_pmos w=2u l=0.5u
+xset_n set level_n vss vss sg13_hv_nmos w=1u l=0.6u
+xset_p set level_n vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* NOR hold latch
+* set and clear are both low while strobe is low, and a NOR latch holds on 0/0
+xnor_set_a q_b set vss vss sg13_hv_nmos w=1u l=0.6u
+xnor_set_b q_b q vss vss sg13_hv_nmos w=1u l=0.6u
+xnor_set_c set_mid set vdd vdd sg13_hv_pmos w=2u l=0.5u
+xnor_set_d q_b q set_mid vdd sg13_hv_pmos w=2u l=0.5u
+xnor_clear_a q clear vss vss sg13_hv_nmos w=1u l=0.6u
+xnor_clear_b q q_b vss vss sg13_hv_nmos w=1u l=0.6u
+xnor_clear_c clear_mid clear vdd vdd sg13_hv_pmos w=2u l=0.5u
+xnor_clear_d q q_b clear_mid vdd sg13_hv_pmos w=2u l=0.5u
+
+* core-level output
+* on vdd_d, so the PMOS is off with its gate at vdd, 2/0.5 for drive at 1.08 V
+xout_n t q_b vss vss sg13_hv_nmos w=1u l=0.6u
+xout_p t q_b vdd_d vdd_d sg13_hv_pmos w=2u l=0.5u
+
+* wire estimates
+cw_tail tail vss 1f
+cw_common common vss 2f
+cw_sense_p sense_p vss 2f
+cw_sense_n sense_n vss 2f
+cw_rst rst vss 1f
+cw_level_p level_p vss 1f
+cw_level_n level_n vss 1f
+cw_set set vss 1f
+cw_clear clear vss 1f
+cw_q q vss 1f
+cw_q_b q_b vss 1f
+cw_t t vss 2f
+.ends clare_comp

@@ -1,0 +1,122 @@
+CLARE design review
+===================
+
+The plan was read by reviewers who had only the requirements and the plan. They worked concrete
+cases through it by hand and reported the faults they could show. A second reading of the plan
+and the specification added the cases C1 to C4. Each row gives the failing case, its severity,
+the fix that went into the design (or the reason for none) and the run that covers it. Rows
+whose run is not built yet say so and stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The reset switches pull both sense outputs low while strobe is low. A NAND SR latch
+       forces both of its outputs high on 0/0, so every decision is lost when strobe falls and
+       47.5 kOhm reads code 0 instead of 3.
+     - serious
+     - NOR SR latch, which holds on 0/0. The ports table gives the strobe width and the
+       capture window.
+     - comp_decision reads t 100 ns after strobe falls at +5 mV and -5 mV and prints
+       hold_errors (row decision_hold). The planted fault nand_sr_latch swaps the latch and
+       must fail that row. The channel bench captures after strobe has fallen (function_tt).
+   * - R2
+     - The shunt drains sit at X, about 1.4 V above the copies under their cascodes. Output
+       conductance takes 3 % to 6 % off the copies, the gain falls towards 7.5 and CMRR is
+       near 56 dB.
+     - serious
+     - Each shunt has its own cascode on the copies' bias line vcn, and the fold mirror's
+       input and output work at equal VSD.
+     - ia_step prints copy_ratio at 0.5 V and 1.4 V input common mode at every corner (row
+       ia_copy_ratio). ia_cmrr runs 30 fixed-seed samples (row ia_cmrr).
+   * - R3
+     - A switched tail runs the comparator's input pair at 1.7 V to 2.1 V of overdrive, the
+       integration gain falls to 0.6 to 0.8 and the latch pair's offset reaches the input
+       nearly undivided.
+     - serious
+     - PMOS current-source tail mirrored from pbias (10 uA) in series with the strobe switch.
+     - comp_offset prints integration_gain at the T1, T4 and T7 common modes in a nominal run
+       (row comp_integration_gain), and the offset over 30 samples at every corner.
+   * - R4
+     - At vdd = 3.6 V the rail-to-rail HV devices see up to 3.6 V against the 3.3 V gate
+       rating, and ngspice reports nothing.
+     - serious, partly fixed
+     - The specification requires 3.6 V, so the excess stays. Rail-to-rail devices use
+       L = 0.6 um (NMOS) and 0.5 um (PMOS) or longer.
+     - ``make stress`` is not built yet. It will print the largest gate and drain voltage of
+       every HV device at ff_cold and at slow, -20 C, 3.6 V, and the datasheet will state the
+       excess. Listed on signoff/pending.
+   * - R5
+     - At slow process, -20 C, vdd = 3.6 V and vdd_d = 1.08 V the level shifter's pull-down
+       has about 0.25 V of overdrive against a PMOS with 2.8 V, a crossing that no corner
+       reaches.
+     - serious
+     - The shifter is sized at that crossing with current-limited pull-ups.
+     - The lvlup bench runs at ss_cold with vdd raised to 3.6 V (row lvlup_crossing) from both
+       power-up states.
+   * - R6
+     - About 280 runs at the plan's first run times take 88 minutes on 2 cores, and a
+       free-running 50 MHz clock through d_cosim costs minutes a run.
+     - serious (CI aim)
+     - A CPU ceiling for each bench. The channel runs from its operating point with clk only
+       for the capture cycles, and the offset search runs inside one ngspice run.
+     - Each channel log ends with ngspice's "Total analysis time". The README records the
+       time of the whole CI run.
+   * - R7
+     - The kickback residue differs between taps and between normal and test mode, by 3 mV
+       to 6 mV at T1.
+     - minor
+     - The model will carry the bus source impedance and give the trip points of both modes.
+       comp_offset already uses each tap's own network at T1, T4 and T7.
+     - The model bench is not built yet (listed on signoff/pending). It will find the trip
+       points of comparators 1 and 7 through the IA and through 1 kOhm plus the gate.
+   * - R8
+     - A single bubble can move the Gray-decoded code by more than one (1110111 decodes to 0).
+     - minor
+     - Three-input majority bubble correction ahead of the Gray stage.
+     - enc_sim, not built yet (listed on signoff/pending). It will check all 128 inputs.
+   * - R9
+     - The supply row cannot see the encoder's current, since d_cosim draws none.
+     - minor
+     - An estimate from the kit's Liberty, printed beside supply.idd_ua as an estimate.
+     - Not built yet (listed on signoff/pending).
+   * - C1
+     - The taps scale with vref but the signal 8 Vin does not, so vref 3 % low (1.164 V) at
+       92.5 kOhm leaves 34 mV to T7 instead of 60 mV. Every bench used exactly 1.2 V.
+     - serious
+     - vref gets a tolerance of 1 % over supply and temperature in the datasheet, and its
+       8 mV goes into the error budget (50 mV in all against 60 mV). The datasheet states
+       that a change of vref moves the taps by a share of it and the signal by all of it.
+     - The channel bench runs every code centre at vref = 1.188 V and 1.212 V at every corner
+       (row codes_vref).
+   * - C2
+     - comp_offset measured only at 0.76 V. At T7 (0.40 V) the input pair of a PMOS-input
+       latch can leave saturation before regeneration, the integration gain collapses and
+       sigma can pass at mid-scale while comparator 7 misses.
+     - serious
+     - The input pair drives the NMOS latch directly, with no PMOS latch stacked under it, so
+       the sense nodes regenerate near VTn and the pair stays in saturation at T7.
+     - comp_offset prints vos_t1_mv, vos_t4_mv and vos_t7_mv, each held to 10 mV sigma over
+       30 samples at every corner (rows latch_offset_t1, latch_offset_t4, latch_offset_t7).
+       vos_mv is the offset at the tap with the largest sigma.
+   * - C3
+     - The offset and decision-time rows must hold on the extracted layout, but they are
+       judged in a configuration of kind models, where the schematic passes them whatever
+       the layout does.
+     - serious
+     - The drawn comparator bank and ladder will get a configuration of kind analog with DRC,
+       LVS and extraction, which judges latch offset and decision time.
+     - Not built yet. The layout and its configuration are on signoff/pending. Until they
+       pass, both rows are figures of the schematic only, and the README says so.
+   * - C4
+     - With the settled value taken at 10 us, settle_us can never exceed 10 us, and a 3.2 us
+       time constant passes while missing the requirement.
+     - serious
+     - ia_step runs to the end of phase one and takes the final value at 21 us.
+     - ia_step (row ia_settling).

@@ -1,0 +1,45 @@
+# CLARE
+
+CLARE is the electrode-impedance check channel of a wirelessly powered neurostimulator on IHP SG13G2. Before each stimulation burst the stimulator drives a 1 uA biphasic pulse through two electrodes, and 10 us into the first phase CLARE sorts the tissue resistance between them into a 3-bit code: six 15 kOhm codes from 10 kOhm to 100 kOhm, code 0 for a short and code 7 for an open electrode. It runs from the rectified supply (2.7 V to 3.6 V, -20 C to 85 C) on sg13_hv devices, and its encoder runs from the 1.2 V core supply.
+
+```
+ vin_p ─┐  ┌──────── clare_ia ────────┐  amp  ┌ clare_mux ┐  bus  ┌ clare_comp x7 ┐ d1..d7 ┌ clare_encoder ┐
+        ├─►│ followers ─ R1 ─ mirrors ├──────►│ amp/atest ├──┬───►│ tap k vs bus  ├───────►│ bubble, Gray, ├─► code[2:0]
+ vin_n ─┘  │ RG from vref, pbias      │       └─────▲─────┘  │    └──▲─────▲──────┘        │ shift (test)  ├─► tdo
+           └────────────┬─────────────┘             │      C_bus     │     │               └───────────────┘
+ vref ──────────────────┴──────► clare_ladder ── taps T1..T7 ──────────┘     │
+ atest ── 1 kOhm ─────────────────────────────────┘      strobe, test_en ── clare_lvlup (vdd_d to vdd)
+```
+
+The amplifier is current-mode: two flipped voltage followers put the input difference across R1 (50 kOhm of rppd), cascoded mirrors copy the shunt currents, and their difference flows from vref through RG (200 kOhm), so amp = vref - 8 (vin_p - vin_n). A ladder of thirty rhigh units from vref gives the seven trip points 120 mV apart. Seven PMOS-input latch-type sense amplifiers compare the bus with their taps at the strobe edge. Their offset is not trimmed, so it is designed in: a 10 uA current-source tail keeps the input pair near gm/ID 12, and the pair drives an NMOS latch directly so that it stays in saturation down to the lowest tap. A NOR latch in each comparator holds the decision until the next strobe. The encoder removes single bubbles, decodes the thermometer through Gray to binary and, in test mode, shifts the raw decisions out on tdo.
+
+The design, its ports and its budgets are described in doc/datasheet.md. The review of the plan is in doc/design_review.rst and the failures met on the way in doc/failures.md.
+
+## Results
+
+Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1` below) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed in signoff/pending, which `make check` prints.
+
+## Use
+
+    make demo     # the whole channel at tt, the code for each of the eight tissue resistances
+    make check    # builds from source, runs the unit tests, then signoff run on each configuration
+
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
+
+CI_TIME
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and clare_channel.sp, which connects them |
+| benches/ | ngspice decks, one a bench, and the channel's code check |
+| logic/ | the encoder in SystemVerilog and the build of its Icarus image |
+| sizing/ | gm/ID and delay tables of the sg13_hv devices, with their generators |
+| signoff/ | clare.toml, the copy of the locked limits, and pending |
+| doc/ | datasheet, design review, failures |
+| tests/ | unit tests, planted faults |
