@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing logic demo test check clean
@@ -15,8 +16,13 @@ sizing:
 logic:
 	$(MAKE) -C logic
 
+# whole channel at tt, one run for each code centre
 demo: logic
-	$(PYTHON) model/demo.py
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/clare.toml channel --corner tt --samples 0 --at vref_v=1.2 -j $(JOBS) > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
+	@printf '%-14s %-12s %s\n' 'tissue (Ohm)' 'amp (V)' code
+	@sed -n 's/^channel tt rtissue=\([^ ]*\) vref_v=1.2: amp_v=\([^,]*\),.* code=\([0-9]\),.*/\1 \2 \3/p' build/demo.log \
+	  | awk '{ printf "%-14s %-12s %s\n", $$1, $$2, $$3; n++ } END { if (n != 8) { print "demo: expected 8 runs, got " n; exit 1 } }'
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

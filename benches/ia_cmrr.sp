@@ -1,15 +1,10 @@
 CLARE IA common-mode rejection at 1 kHz, 50 mV differential at 0.9 V common mode
-* The inputs sit at 0.925 V and 0.875 V (50 mV differential DC, so the two shunts carry
-* unequal currents, the hard case) through equal 1 kOhm source impedances.
-* Two AC runs: differential (+0.5 / -0.5) and common mode (1 / 1).
-* cmrr_db = 20 log10(|Adm| / |Acm|), with A = v(amp) per volt of the stimulus.
-* With samples, each run is one fixed-seed mismatch draw.
 .param acp=0.5 acn=-0.5
 
 * supply
 vdd vdd 0 {vdd}
 
-* inputs through 1 kOhm each
+* inputs 50 mV apart, so the shunts carry unequal currents, through 1 kOhm each
 vsp srcp 0 dc 0.925 ac {acp}
 rsp srcp vin_p 1k
 vsn srcn 0 dc 0.875 ac {acn}

@@ -1,20 +1,8 @@
 CLARE IA follower loop gain: each follower loop broken at its shunt gate, 0 and 100 mV input
-* The loop of each flipped voltage follower runs from the shunt gate G through the shunt and
-* its cascode to X, through the PMOS follower to its drain Y, and back to G. clare_ia_core is
-* the cell with Y and G of each side as separate ports (clare_ia joins them), so the break
-* sits between two nets of the cell and every load of the cell stays where it is: the gates
-* of the shunt and of its copy on G, the follower's drain and the sink on Y, R1, the other
-* follower, the fold and the output.
-* The break is Middlebrook's double injection: a 0 V source vpr from G (+) to Y (-) carries
-* the voltage injection, and a current source ipr into G the current injection. One copy of
-* the surroundings takes each injection, so one AC run (one operating point) serves all:
-*   Tv = -v(Y)/v(G) in the voltage copy,  Ti = i(vpr)/(1 - i(vpr)) in the current copy,
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2),
-* the loop gain at the cut whatever the impedances on its two sides (checked on a toy loop).
-* pm_deg = 180 + phase(T) where |T| falls through 1. The loop that is not measured is closed
-* through its own 0 V source.
-* A plain clare_ia in the same surroundings checks that the open cell with both breaks shorted
-* sits at the same operating point (op_match_ppm: the copy currents of the two, in ppm).
+* Middlebrook's double injection at the cut between G and Y: a 0 V source vpr from G to Y
+* carries the voltage injection and ipr into G the current injection, each in its own copy
+* of the surroundings. Tv = -v(Y)/v(G), Ti = i(vpr)/(1 - i(vpr)), T = (Tv Ti - 1)/(Tv + Ti + 2).
+* A plain clare_ia in the same surroundings checks the operating point (op_match_ppm).
 .param vd=0
 
 * the surroundings of the amplifier

@@ -1,11 +1,4 @@
 CLARE IA step: 1 uA current pulse through electrode, tissue and electrode, gain and settling
-* From the operating point, phase one (+1 uA, 100 ns edges) starts at 1 us and lasts 20 us.
-* gain      = (amp before the pulse - amp 10 us after the edge) / (change of vin_p - vin_n then),
-*             at Rt = 10 kOhm and at Rt = 100 kOhm.
-* settle_us = pulse edge to the last time that |amp - final| > 30 mV (0.25 LSB), with the final
-*             value taken at the end of phase one (21 us), not at the 10 us reading.
-* copy_ratio = copy current / shunt current of each side (design review R2), with vin_n held at
-*             0.5 V and at 1.4 V, Rt = 100 kOhm, read 10 us into the pulse.
 .param rt=10k vcm=0.9
 
 * supply
@@ -55,6 +48,7 @@ meas tran vd_before find vdiff at=0.99u
 meas tran vd_read find vdiff at=11u
 let gain = (amp_before - amp_read)/(vd_read - vd_before)
 echo "gain = $&gain"
+* The final value is taken at the end of phase one, not at 10 us, so slow settling shows.
 let over = abs(v(amp) - amp_final) gt 0.03
 let settle_us = (vecmax(time*over) - 1u)/1u
 echo "settle_us = $&settle_us"

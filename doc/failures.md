@@ -10,6 +10,34 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Gain falls below 0.4 V at the output.** At 0.32 V the small-signal gain drops to 7.70 (ss_hot) to 7.94, because the copies' cascodes run out of headroom. The lowest trip point is 0.40 V, where the gain still holds within 0.5 %, so no code depends on it. Going lower would cost copy ratio, so the output range is stated as 0.4 V to 2.2 V.
 
+## Comparator and level shifter
+
+**Stacked PMOS latch at T7.** With the planned PMOS latch under the input pair, the pair's drains had to reach about 1.4 V before regeneration. At the T7 common mode (0.40 V) the pair went into triode and both sense nodes rose together to 0.8 V. The pair now drives an NMOS latch directly, and winner detectors follow the sense nodes.
+
+**Strobe switch above the current source.** The source's gate charge pushed pbias up and the tail never conducted. The switch now sits below the source.
+
+**pbias kick.** With the switch below the source, the swing of the tail drain still pulled the shared pbias down by 0.1 V, which multiplied the tail current about five times. A local MOS capacitor on pbias in each comparator holds the kick near 15 mV.
+
+**Timestep failures at ff_cold.** ngspice stopped with "timestep too small" at pbias in 1 to 2 of 30 ff_cold samples, first with a MIM decoupling capacitor and then with the MOS one under gear integration. The MOS capacitor with trapezoidal integration in comp_offset ran 120 samples with no failure.
+
+**Offset that depended on the stored decision.** The hold latch's gates sat directly on the sense nodes and loaded them differently with each stored state. The detectors now buffer the latch from the sense nodes.
+
+**False offset from kickback.** With only the comparator under test on the bus, comp_offset showed 12 mV to 15 mV of offset. The other comparators' inputs now sit on the bus too, so it gets seven kicks as in the channel.
+
+**Stand-ins for the other comparators.** Simplified stand-ins with their pair drains grounded shifted the trip point by 1 mV to 3 mV. Each stand-in keeps its latch, detectors and wire loads, which agrees with six real comparators within 0.4 mV (one seed).
+
+**Search window too short.** An 8 ns decision window moved trip points by 0.1 mV to 0.3 mV at the ss corners. The window is 11 ns.
+
+**Slow operating points.** Each cold operating point of comp_offset took hundreds of Newton iterations. `.nodeset` on every node with a known reset value cut that, and `.ic` sets the hold latch's start, which `.nodeset` did not hold.
+
+**Level shifter too slow.** The falling edge took 6.2 ns at ss_hot and strobe_b lagged strobe by 2 ns. A stronger input inverter, smaller buffer loads, 0.5/1 loads with 8 um pull-downs, and out_b taken from out brought it to 3.3 ns.
+
+**Integration gain caught on the tail spike.** Taking the regeneration onset at half slope caught the tail's charge spike and gave 2.7 at ff_cold. The onset is now where the sense nodes' common mode reaches 80 % of its peak.
+
+## Whole channel
+
+**Operating point at -20 C.** At ss_cold 21 of the 24 channel runs found no operating point and ngspice fell back to a transient one, and one more failed outright ("timestep too small"). The idle tail nodes of the seven comparators sit near 0 V with leakage of order 1e-24 A at -20 C, so the matrix is nearly singular. `rshunt=1e12` in the channel and supply benches (under 4 pA a node) fixed every run.
+
 ## Logic and co-simulation
 
 **Comparisons inside `.control`.** `>` and `=` in a `let` are read as output redirection ("ambiguous output redirect"). The benches use `gt` and `eq`.
