@@ -17,9 +17,22 @@ The design, its ports and its budgets are described in doc/datasheet.md. The rev
 
 ## Results
 
-Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1` below) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
+Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1`, the `.ci/run` of 2026-12-23 on this machine, 8 cores) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
 
-RESULTS_TABLE
+| figure | specification limit | result | corner | view | run |
+|---|---|---|---|---|---|
+| code at the 8 code centres, nominal devices | exact | exact | tt | schematic | clare-ci-1 |
+| code at the 8 code centres, nominal devices | exact | exact | every corner | schematic | clare-ci-1 |
+| code in 10 fixed-seed mismatch samples | within one code | exact | tt | schematic | clare-ci-1 |
+| latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 4.37 mV | ff_cold | schematic | clare-ci-1 |
+| decision time at 5 mV overdrive | 20 ns | 7.60 ns | ss_hot | schematic | clare-ci-1 |
+| amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-1 |
+| amplifier settling to 0.25 LSB | 10 us | 2.62 us | ss_hot | schematic | clare-ci-1 |
+| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-1 |
+| follower loop phase margin | 45 deg | 64.9 deg | ss_cold | schematic | clare-ci-1 |
+| supply current | 120 uA | 34.4 uA | tt, 3.3 V | schematic | clare-ci-1 |
+| model trip points against transistors | 12 mV | not built | | model | |
+| encoder testbench, reset test, flow and slack | | not built | | | |
 
 Rows that are not met or not built yet are listed in signoff/pending, which `make check` prints.
 

@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-Every figure below is a schematic figure from the `make check` run of 2026-12-23 on this machine (8 cores), with estimated wire loads. No block is drawn yet, so nothing here is extracted.
+Every figure below is a schematic figure from run clare-ci-1, the `.ci/run` of 2026-12-23 on this machine (8 cores), with estimated wire loads. No block is drawn yet, so nothing here is extracted.
 
 ## Codes
 
