@@ -94,7 +94,9 @@ whose run is not built yet say so and stand on signoff/pending.
        8 mV goes into the error budget (50 mV in all against 60 mV). The datasheet states
        that a change of vref moves the taps by a share of it and the signal by all of it.
      - The channel bench runs every code centre at vref = 1.188 V and 1.212 V at every corner
-       (row codes_vref).
+       (row codes_vref). A tt run at vref = 1.164 V and 92.5 kOhm confirmed the case: amp was
+       0.422 V against T7 at 0.388 V, still code 6 with nominal devices but 34 mV from the
+       boundary.
    * - C2
      - comp_offset measured only at 0.76 V. At T7 (0.40 V) the input pair of a PMOS-input
        latch can leave saturation before regeneration, the integration gain collapses and

@@ -3,14 +3,11 @@
 
 import argparse
 import csv
-import os
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from kit import ngspice, scratch
+
 WIDTH_UM = 10.0
 VDS = 1.0
 LENGTHS_UM = {
@@ -48,13 +45,10 @@ wrdata sweep.txt vgs id_a gm_s gds_s vth cgg_f
 
 
 def sweep(device, length_um, folder):
-    (folder / "sweep.sp").write_text(deck(device, length_um))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=300)
+    ngspice(folder, "sweep.sp", deck(device, length_um), f"{device} l={length_um}u")
     table = folder / "sweep.txt"
-    if run.returncode != 0 or not table.exists():
-        sys.exit(f"ngspice failed on {device} l={length_um}u:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    if not table.exists():
+        sys.exit(f"ngspice wrote no sweep for {device} l={length_um}u")
     rows = []
     lines = table.read_text().split("\n")
     header = lines[0].split()
@@ -76,9 +70,7 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(scratch)
-        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    with scratch() as folder:
         for device, lengths in LENGTHS_UM.items():
             path = out / f"{device}.csv"
             with path.open("w", newline="") as handle:

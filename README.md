@@ -17,7 +17,7 @@ The design, its ports and its budgets are described in doc/datasheet.md. The rev
 
 ## Results
 
-Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1`, the `.ci/run` of 2026-12-23 on this machine, 8 cores) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
+Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1`, the `.ci/run` of commit b7ef06c in a fresh clone on 2026-12-23, 8 cores) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
 
 | figure | specification limit | result | corner | view | run |
 |---|---|---|---|---|---|
@@ -27,9 +27,9 @@ Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1`, the 
 | latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 4.37 mV | ff_cold | schematic | clare-ci-1 |
 | decision time at 5 mV overdrive | 20 ns | 7.60 ns | ss_hot | schematic | clare-ci-1 |
 | amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-1 |
-| amplifier settling to 0.25 LSB | 10 us | 2.62 us | ss_hot | schematic | clare-ci-1 |
+| amplifier settling to 0.25 LSB | 10 us | 2.64 us | ss_hot | schematic | clare-ci-1 |
 | amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-1 |
-| follower loop phase margin | 45 deg | 64.9 deg | ss_cold | schematic | clare-ci-1 |
+| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic | clare-ci-1 |
 | supply current | 120 uA | 34.4 uA | tt, 3.3 V | schematic | clare-ci-1 |
 | model trip points against transistors | 12 mV | not built | | model | |
 | encoder testbench, reset test, flow and slack | | not built | | | |
@@ -43,7 +43,7 @@ Rows that are not met or not built yet are listed in signoff/pending, which `mak
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
 
-CI_TIME
+The CI run clare-ci-1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 395 s, of which `signoff run` took about 370 s for 29 rows and the planted fault. One channel run at tt (47.5 kOhm) reports 11.5 s of ngspice analysis time in its log, against a ceiling of 15 s.
 
 ## Layout of the repository
 

@@ -43,9 +43,9 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 | latch offset sigma, untrimmed, T1 / T4 / T7 | 10 mV (6 mV stretch) | 4.26 / 4.35 / 4.37 mV | ff_cold, worst corner, 30 samples |
 | decision time at 5 mV overdrive, strobe pin to t | 20 ns | 7.6 ns | ss_hot |
 | amplifier gain | 8 within 5 % | 7.996 to 8.013 | every corner |
-| amplifier settling to 30 mV | 10 us | 2.62 us | ss_hot, 100 kOhm |
+| amplifier settling to 30 mV | 10 us | 2.64 us | ss_hot, 100 kOhm |
 | amplifier CMRR at 1 kHz | 60 dB | 98.1 dB worst of 30 | tt |
-| follower loop phase margin | 45 deg | 64.9 deg | ss_cold |
+| follower loop phase margin | 45 deg | 64.8 deg | ss_cold |
 | supply current from vdd, vdd_d and vref | 120 uA | 34.4 uA | tt, 3.3 V |
 | comparator integration gain | | 4.7 to 6.5 | every corner, nominal |
 | mux on resistance, 0.2 V to 1.3 V | | 2.35 kOhm | ss_hot |
