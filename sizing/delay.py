@@ -51,7 +51,7 @@ def simulate(size, load_ff, folder):
     run = ngspice(folder, "delay.sp", deck(size, load_ff), f"{size} with {load_ff} fF")
     lines = [line for line in run.stdout.split("\n") if line.startswith("result ")]
     if len(lines) != 1 or len(lines[0].split()) != 4:
-        sys.exit(f"ngspice failed on {size} with {load_ff} fF:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        sys.exit(f"no result line for {size} with {load_ff} fF:\n{run.stdout[-2000:]}")
     tphl, tplh, in_cap = (float(value) for value in lines[0].split()[1:])
     if not (0 < tphl < 15e-9 and 0 < tplh < 15e-9 and in_cap > 0):
         sys.exit(f"implausible result for {size} with {load_ff} fF: {lines[0]}")
