@@ -1,13 +1,22 @@
 # CLARE build, demo and check
 
 PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing logic demo test check clean
+.PHONY: all venv sizing logic layout demo test check clean
 
-all: sizing logic
+all: sizing logic layout
+
+# gdstk and matplotlib from PyPI, in a venv of the build's own
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q gdstk matplotlib
 
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
@@ -15,6 +24,10 @@ sizing:
 
 logic:
 	$(MAKE) -C logic
+
+# drawn core, build/layout/*.gds
+layout: venv
+	$(VENV_PYTHON) layout/clare_core.py --out build/layout
 
 # whole channel at tt, one run for each code centre
 demo: logic
