@@ -34,7 +34,7 @@ demo: logic
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/clare.toml channel --corner tt --samples 0 --at vref_v=1.2 -j $(JOBS) > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
 	@printf '%-14s %-12s %s\n' 'tissue (Ohm)' 'amp (V)' code
-	@sed -n 's/^channel tt rtissue=\([^ ]*\) vref_v=1.2: amp_v=\([^,]*\),.* code=\([0-9]\),.*/\1 \2 \3/p' build/demo.log \
+	@sed -n 's/^channel tt rtissue=\([^ ]*\) vref_v=1.2: .*amp_v=\([^,]*\),.* code=\([0-9]\),.*/\1 \2 \3/p' build/demo.log \
 	  | awk '{ printf "%-14s %-12s %s\n", $$1, $$2, $$3; n++ } END { if (n != 8) { print "demo: expected 8 runs, got " n; exit 1 } }'
 
 test:

@@ -32,6 +32,7 @@ rclk clk_src clk 1k
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 5n 11.2u
+meas tran bus_start_v find v(xchan.bus) at=0.999u
 meas tran amp_v find v(xchan.amp) at=10.999u
 meas tran code0_v find v(code0) at=11.18u
 meas tran code1_v find v(code1) at=11.18u

@@ -1,11 +1,13 @@
 * channel surroundings shared by the whole-channel benches
 
 * reference and tester
+* test_en stays low unless a case sets test_on, and then falls at test_fall
+.param atest_v=0.6 test_on=0 test_fall=1u
+vtest test_src 0 pwl(0 {test_on*vdd_d} {test_fall} {test_on*vdd_d} {test_fall+1n} 0)
 vref vref_src 0 {vref_v}
 rref vref_src vref 500
-vatest atest_src 0 0.6
+vatest atest_src 0 {atest_v}
 ratest atest_src atest 1k
-vtest test_src 0 0
 rtest test_src test_en 1k
 
 * stimulator return and output resistance
