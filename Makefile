@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sizing logic layout demo test check clean
+.PHONY: all venv sizing logic layout layout_plots demo test check clean
 
 all: sizing logic layout
 
@@ -28,6 +28,13 @@ logic:
 # drawn core, build/layout/*.gds
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout
+
+# PNG of each drawn cell for the datasheet, committed
+layout_plots: layout
+	@mkdir -p doc/plots
+	for cell in clare_comp clare_ladder clare_core; do \
+	  $(VENV_PYTHON) layout/plot_layout.py build/layout/$$cell.gds $$cell doc/plots/$$cell.png || exit 1; \
+	done
 
 # whole channel at tt, one run for each code centre
 demo: logic
