@@ -48,35 +48,4 @@ xc5 t5 vss cap_cmim w=16.9u l=16.9u
 xc6 t6 vss cap_cmim w=16.9u l=16.9u
 xc7 t7 vss cap_cmim w=16.9u l=16.9u
 
-* wire estimates
-cw_t1 t1 vss 3f
-cw_t2 t2 vss 3f
-cw_t3 t3 vss 3f
-cw_t4 t4 vss 3f
-cw_t5 t5 vss 3f
-cw_t6 t6 vss 3f
-cw_t7 t7 vss 3f
-cw_n1 n1 vss 1f
-cw_n3 n3 vss 1f
-cw_n4 n4 vss 1f
-cw_n6 n6 vss 1f
-cw_n7 n7 vss 1f
-cw_n9 n9 vss 1f
-cw_n10 n10 vss 1f
-cw_n12 n12 vss 1f
-cw_n13 n13 vss 1f
-cw_n15 n15 vss 1f
-cw_n16 n16 vss 1f
-cw_n18 n18 vss 1f
-cw_n19 n19 vss 1f
-cw_n21 n21 vss 1f
-cw_n22 n22 vss 1f
-cw_n23 n23 vss 1f
-cw_n24 n24 vss 1f
-cw_n25 n25 vss 1f
-cw_n26 n26 vss 1f
-cw_n27 n27 vss 1f
-cw_n28 n28 vss 1f
-cw_n29 n29 vss 1f
-
 .ends clare_ladder
