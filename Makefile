@@ -7,16 +7,16 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sizing logic layout demo test check clean
+.PHONY: all venv sizing logic layout rules coupling demo test check clean
 
 all: sizing logic layout
 
-# gdstk and matplotlib from PyPI, in a venv of the build's own
+# gdstk, klayout and matplotlib from PyPI, in a venv of the build's own
 venv: $(VENV_PYTHON)
 
 $(VENV_PYTHON):
 	$(PYTHON) -m venv $(VENV)
-	$(VENV_PYTHON) -m pip install -q gdstk matplotlib
+	$(VENV_PYTHON) -m pip install -q gdstk klayout matplotlib
 
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
@@ -26,8 +26,19 @@ logic:
 	$(MAKE) -C logic
 
 # drawn core, build/layout/*.gds
+DRAWN := build/layout/clare_comp.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
+
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout
+
+# LU.b and the wide-line spaces, measured on the drawn cells
+rules: layout
+	$(VENV_PYTHON) layout/rules.py $(DRAWN)
+
+# Trunk and tap capacitances of the floorplan, extracted flat in Magic with coupling.
+# Not part of check: its figures go into clare_channel.sp by hand.
+coupling: layout
+	$(VENV_PYTHON) layout/coupling.py build/layout/clare_core.gds --out build/coupling
 
 # whole channel at tt, one run for each code centre
 demo: logic
@@ -37,10 +48,10 @@ demo: logic
 	@sed -n 's/^channel tt rtissue=\([^ ]*\) vref_v=1.2: amp_v=\([^,]*\),.* code=\([0-9]\),.*/\1 \2 \3/p' build/demo.log \
 	  | awk '{ printf "%-14s %-12s %s\n", $$1, $$2, $$3; n++ } END { if (n != 8) { print "demo: expected 8 runs, got " n; exit 1 } }'
 
-test:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+test: venv
+	$(VENV_PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-check: all test
+check: all test rules
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

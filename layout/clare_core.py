@@ -48,12 +48,12 @@ LADDER_TIE = 0.8
 LADDER_RAIL = 1.0
 LADDER_BODY_X = 2.3
 LADDER_BODY_Y = 25.0
-LADDER_WIDTH = 201.9
 LADDER_HEIGHT = 41.8
 LADDER_CAP_Y = 2.2
 LADDER_CAP_STACK_Y = 20.8
 LADDER_MIDDLE_RAIL_Y = 22.2
 LADDER_TAP_UNITS = (2, 5, 8, 11, 14, 17, 20)
+LADDER_WIDTH = 2 * LADDER_BODY_X + (LADDER_UNITS - 1) * LADDER_PITCH + LADDER_UNIT_WIDTH
 
 
 def um(value):
@@ -67,6 +67,25 @@ def ladder_gap_x(unit):
 
 LADDER_VREF_X = ladder_gap_x(0)
 LADDER_TAP_X = tuple(ladder_gap_x(unit) for unit in LADDER_TAP_UNITS)
+
+# floorplan
+CORE_BANK_X = 8.0
+CORE_MARGIN = 7.0
+CORE_TRACK_PITCH = 2.0
+CORE_STRAP_X = 3.0
+CORE_PORTS = {"inn": "bus"}
+
+# Comparator interface assumed until draw_comp exports its own: 40 um wide, trunks from the
+# bottom (vss, bus, vss, pbias, vdd) and at the top (vdd_d, strobe, strobe_b), inp and t on
+# Metal2 at the bottom and top edges.
+STAND_IN_HEIGHT = 60.0
+STAND_IN_INTERFACE = {
+    "width": 40.0,
+    "trunks": {"vss": [(1.0, 2.0), (3.6, 4.6)], "inn": (2.5, 3.1), "pbias": (6.0, 6.6), "vdd": (8.0, 10.0),
+               "vdd_d": (52.0, 53.0), "strobe": (55.0, 55.6), "strobe_b": (56.1, 56.7)},
+    "inp_x": 12.0,
+    "t_x": 30.0,
+}
 
 # device library: our name -> (kit PCell, parameters as strings with units)
 DEVICES = {
@@ -202,8 +221,103 @@ def draw_ladder(devices):
     return ladder
 
 
+def comp_interface():
+    """The comparator's floorplan interface, and whether it is the stand-in."""
+    try:
+        interface = {"width": COMP_WIDTH, "trunks": COMP_TRUNKS, "inp_x": COMP_INP_X, "t_x": COMP_T_X}
+    except NameError:
+        return STAND_IN_INTERFACE, True
+    return interface, False
+
+
+def trunk_spans(trunks):
+    """(net, y_low, y_high) for every trunk, a net may have several."""
+    spans = []
+    for net, value in trunks.items():
+        for y_low, y_high in (value if isinstance(value, list) else [value]):
+            spans.append((net, y_low, y_high))
+    return sorted(spans, key=lambda span: span[1])
+
+
+def draw_stand_in(interface):
+    comp = gdstk.Cell("clare_comp_stand_in")
+    width = interface["width"]
+    for net, y_low, y_high in trunk_spans(interface["trunks"]):
+        rect(comp, METAL3, 0, y_low, width, y_high)
+        label(comp, METAL3, net, width / 2, (y_low + y_high) / 2)
+    rect(comp, METAL2, interface["inp_x"] - 0.15, 0, interface["inp_x"] + 0.15, 4.0)
+    rect(comp, METAL2, interface["t_x"] - 0.15, STAND_IN_HEIGHT - 4.0, interface["t_x"] + 0.15, STAND_IN_HEIGHT)
+    label(comp, METAL2, "inp", interface["inp_x"], 0.5)
+    label(comp, METAL2, "t", interface["t_x"], STAND_IN_HEIGHT - 0.5)
+    return comp
+
+
+def port_position(cell, name, fallback):
+    for text in cell.labels:
+        if text.text == name:
+            return tuple(text.origin)
+    return fallback
+
+
 def draw_core(devices, comp, ladder):
     core = gdstk.Cell("clare_core")
+    interface, stand_in = comp_interface()
+    if stand_in:
+        comp = draw_stand_in(interface)
+    width = interface["width"]
+    height = comp.bounding_box()[1][1]
+    count = len(LADDER_TAP_X)
+
+    # ladder under the bank, tap 4 straight below comparator 4's input
+    bank_x = CORE_BANK_X
+    ladder_x = bank_x + 3 * width + interface["inp_x"] - LADDER_TAP_X[3]
+    ladder_top = LADDER_HEIGHT
+    bank_y = ladder_top + (count // 2 + 1) * CORE_TRACK_PITCH + CORE_TRACK_PITCH
+    place(core, ladder, ladder_x, 0)
+    for index in range(count):
+        place(core, comp, bank_x + index * width, bank_y)
+    bank_end = bank_x + count * width
+
+    # Tap fan-out. The outer taps jog lowest, so no jog crosses another tap's Metal2.
+    verticals = []
+    for index, tap_x in enumerate(LADDER_TAP_X):
+        start = ladder_x + tap_x
+        end = bank_x + index * width + interface["inp_x"]
+        track = ladder_top + CORE_TRACK_PITCH * (1 + count // 2 - abs(index - count // 2))
+        if abs(start - end) < 0.01:
+            rect(core, METAL2, start - 0.15, ladder_top - 0.3, start + 0.15, bank_y + 0.3)
+            verticals.append((start, ladder_top, bank_y))
+        else:
+            rect(core, METAL2, start - 0.15, ladder_top - 0.3, start + 0.15, track + 0.15)
+            rect(core, METAL3, min(start, end) - 0.15, track - 0.15, max(start, end) + 0.15, track + 0.15)
+            rect(core, METAL2, end - 0.15, track - 0.15, end + 0.15, bank_y + 0.3)
+            for x in (start, end):
+                place(core, devices["via23"], x, track)
+            verticals += [(start, ladder_top, track), (end, track, bank_y)]
+        label(core, METAL2, f"tap{index + 1}", start, ladder_top + 0.3)
+    for first, second in ((a, b) for a in verticals for b in verticals if a < b):
+        if abs(first[0] - second[0]) < 1.0 and first[1] < second[2] and second[1] < first[2]:
+            raise SystemExit(f"clare_core: tap verticals at x = {first[0]:.2f} and {second[0]:.2f} collide")
+
+    # trunks past both ends of the bank, labelled on the left
+    for net, y_low, y_high in trunk_spans(interface["trunks"]):
+        rect(core, METAL3, 1.0, bank_y + y_low, bank_x, bank_y + y_high)
+        rect(core, METAL3, bank_end, bank_y + y_low, bank_end + CORE_MARGIN, bank_y + y_high)
+        label(core, METAL3, CORE_PORTS.get(net, net), 1.5, bank_y + (y_low + y_high) / 2)
+
+    # ladder ring to the lowest vss trunk
+    _, vss_low, vss_high = next(span for span in trunk_spans(interface["trunks"]) if span[0] == "vss")
+    strap_y = ladder_top - LADDER_RAIL / 2
+    place(core, devices["via12"], ladder_x + LADDER_RAIL / 2, strap_y)
+    rect(core, METAL2, CORE_STRAP_X - 0.15, strap_y - 0.15, ladder_x + LADDER_RAIL / 2 + 0.15, strap_y + 0.15)
+    rect(core, METAL2, CORE_STRAP_X - 0.15, strap_y - 0.15, CORE_STRAP_X + 0.15, bank_y + (vss_low + vss_high) / 2 + 0.15)
+    place(core, devices["via23"], CORE_STRAP_X, bank_y + (vss_low + vss_high) / 2)
+
+    # comparator outputs and the ladder's top
+    t_x, t_y = port_position(comp, "t", (interface["t_x"], height - 0.1))
+    for index in range(count):
+        label(core, METAL2, f"d{index + 1}", bank_x + index * width + t_x, bank_y + t_y)
+    label(core, METAL2, "vref", ladder_x + LADDER_VREF_X, ladder_top - 0.3)
     return core
 
 
