@@ -72,7 +72,7 @@ def load(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise RuleError(f"{path} can't be read: {error}") from None
-    tops = [cell for cell in layout.top_cells()]
+    tops = list(layout.top_cells())
     if len(tops) != 1:
         names = ", ".join(cell.name for cell in tops) or "none"
         raise RuleError(f"{path} has {len(tops)} top cells ({names}), not one")
@@ -130,7 +130,10 @@ def lu_b(layout, top):
 def wide_space(layout, top, rule):
     """Least space beside a line wider than rule.width over a parallel run above rule.run."""
     metal = region(layout, top, METALS[rule.metal])
-    to_dbu = lambda value: round(value / layout.dbu)
+
+    def to_dbu(value):
+        return round(value / layout.dbu)
+
     search = max(10 * rule.space, 2.0)
     limit = f"required {rule.space:g} beside {METAL_NAMES[rule.metal]} wider than {rule.width:g} over a run above {rule.run:g}"
 
