@@ -32,7 +32,9 @@ def plot(gds, cell_name, out, title):
     if cell_name not in cells:
         raise ValueError(f"{gds} has no cell {cell_name}")
     cell = cells[cell_name]
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=110)
+    (x1, y1), (x2, y2) = cell.bounding_box()
+    aspect = (y2 - y1) / (x2 - x1)
+    figure, axes = plt.subplots(figsize=(7, min(7, max(2.2, 5.6 * aspect + 0.9))), dpi=110)
     drawn = 0
     for (layer, datatype), colour, alpha, name in LAYERS:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
@@ -43,7 +45,6 @@ def plot(gds, cell_name, out, title):
                                            edgecolor="none", alpha=alpha, label=name))
     if drawn == 0:
         raise ValueError(f"{cell_name} in {gds} has nothing on the plotted layers")
-    (x1, y1), (x2, y2) = cell.bounding_box()
     axes.set_xlim(x1, x2)
     axes.set_ylim(y1, y2)
     axes.set_aspect("equal")
