@@ -50,3 +50,48 @@ check: all test
 
 clean:
 	rm -rf build
+
+# Records outside CI, each run on the schematic with the project's benches
+
+RECORD_JOBS ?= 2
+CROSSINGS := slow_cold_3v6 fast_hot_2v7 ss_hot_rc_bcs ss_cold_rc_bcs ff_cold_rc_wcs
+CROSSING_BENCHES := ia_step ladder_taps comp_decision comp_offset mux_ron lvlup
+
+.PHONY: crossings stress kit_margin
+
+# each block's shortest bench at the crossings of records/crossings.toml
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$crossing"; \
+	    $(SIGNOFF) sim records/crossings.toml $$bench --corner $$crossing --samples 0 -j $(RECORD_JOBS) \
+	      --out build/crossings/$$bench/$$crossing > build/crossings/$$bench.$$crossing.log 2>&1; \
+	  done; \
+	done
+	@$(PYTHON) records/row_table.py build/crossings/*.log > build/crossings/table.txt; \
+	  status=$$?; cat build/crossings/table.txt; exit $$status
+
+# largest terminal voltages of every HV device over a whole channel measurement at 3.6 V
+stress: logic
+	@rm -rf build/stress
+	@for corner in ff_cold ss_cold; do \
+	  $(SIGNOFF) sim records/stress.toml stress --corner $$corner --at vdd=3.6 -j $(RECORD_JOBS) \
+	    --out build/stress/$$corner > build/stress.$$corner.log 2>&1 || { cat build/stress.$$corner.log; exit 1; }; \
+	  grep '^stress ' build/stress.$$corner.log; \
+	  cat build/stress/$$corner/spec/stress/$${corner}_vdd_3.6/stress_table.txt || exit 1; \
+	done
+
+# comparator and IA offset with the kit's newer sg13_hv mismatch parameters
+kit_margin:
+	@rm -rf build/kit_margin && mkdir -p build/kit_margin
+	@for corner in tt ff_cold; do \
+	  for bench in comp_offset ia_offset; do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim records/kit_margin.toml $$bench --corner $$corner -j $(RECORD_JOBS) \
+	      --out build/kit_margin/$$bench/$$corner > build/kit_margin/$$bench.$$corner.log 2>&1; \
+	    grep -q kit_update_mismatch.inc build/kit_margin/$$bench/$$corner/spec/$$bench/$${corner}_sample_1/run.sp \
+	      || { echo "kit_margin: the newer mismatch parameters are not in the $$bench deck"; exit 1; }; \
+	  done; \
+	done
+	@$(PYTHON) records/row_table.py --allow-missed build/kit_margin/*.log
