@@ -65,17 +65,4 @@ xnor_clear_d q q_b clear_mid vdd sg13_hv_pmos w=2u l=0.5u
 xout_n t q_b vss vss sg13_hv_nmos w=1u l=0.6u
 xout_p t q_b vdd_d vdd_d sg13_hv_pmos w=2u l=0.5u
 
-* wire estimates
-cw_tail tail vss 1f
-cw_common common vss 2f
-cw_sense_p sense_p vss 2f
-cw_sense_n sense_n vss 2f
-cw_rst rst vss 1f
-cw_level_p level_p vss 1f
-cw_level_n level_n vss 1f
-cw_set set vss 1f
-cw_clear clear vss 1f
-cw_q q vss 1f
-cw_q_b q_b vss 1f
-cw_t t vss 2f
 .ends clare_comp
