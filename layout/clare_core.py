@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -35,7 +36,7 @@ DEVICES = {
     "via12": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
     "via23": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}),
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
-    "comp_pair": ("pmosHV", {"w": "16u", "l": "0.5u", "ng": "4"}),
+    "comp_pair_half": ("pmosHV", {"w": "8u", "l": "0.5u", "ng": "2"}),
     "comp_pair_dummy": ("pmosHV", {"w": "4u", "l": "0.5u", "ng": "1"}),
     "comp_decouple": ("pmosHV", {"w": "10u", "l": "10u", "ng": "1"}),
     "comp_source": ("pmosHV", {"w": "10u", "l": "2u", "ng": "5"}),
@@ -89,7 +90,7 @@ def label(cell, metal, name, x, y):
 # cells
 
 # comparator floorplan, shared with the core's floorplan
-COMP_WIDTH = 37.4
+COMP_WIDTH = 36.0
 COMP_HEIGHT = 34.2
 COMP_AXIS = COMP_WIDTH / 2
 COMP_TRUNKS = {
@@ -181,14 +182,16 @@ def draw_comp(devices):
         def gate_up(self, k, y, x=None):
             """A poly contact above gate k at height y, jogged to x if given."""
             g1, g2 = self.gates[k]
-            box(GATPOLY, g1, self.y2, g2, y)
+            middle = (g1 + g2) / 2
+            box(GATPOLY, middle - 0.15, self.y2, middle + 0.15, y)
             if x is not None:
                 box(GATPOLY, min(x - 0.15, g1), y - 0.15, max(x + 0.15, g2), y + 0.15)
             poly_contact(self.gate_x(k) if x is None else x, y)
 
         def gate_down(self, k, y, x=None):
             g1, g2 = self.gates[k]
-            box(GATPOLY, g1, y, g2, self.y1)
+            middle = (g1 + g2) / 2
+            box(GATPOLY, middle - 0.15, y, middle + 0.15, self.y1)
             if x is not None:
                 box(GATPOLY, min(x - 0.15, g1), y - 0.15, max(x + 0.15, g2), y + 0.15)
             poly_contact(self.gate_x(k) if x is None else x, y)
@@ -200,25 +203,33 @@ def draw_comp(devices):
         for y1, y2 in spans:
             box(METAL3, 0, y1, COMP_WIDTH, y2)
             label(comp, METAL3, net, 0.5, (y1 + y2) / 2)
-    for x in (0.8, COMP_WIDTH - 0.8):
+    for x in (x0 - 5.85, x0 + 5.85):
         stack(x, 0.8)
         via2(x, 2.8)
         vline(METAL2, x, 0.8, 19.55, 0.29)
         stack(x, 19.55)
-    for x in (6.0, 12.0, 22.0, 28.0):
+    for x in (x0 - 12.0, x0 - 9.0, x0 + 9.0, x0 + 12.0):
         stack(x, 0.8)
         stack(x, 19.55)
 
-    # input pair, ABBA with a dummy at each end
-    pair = Device("comp_pair", x0 - 1.91, 3.3)
-    sense_p, common_left, sense_n, common_right, sense_p_far = pair.strips
-    pair_a_left, pair_b_left, pair_b_right, pair_a_right = pair.gates
-    box(GATPOLY, pair_b_left[0], 2.8, pair_b_right[1], 3.15)
-    poly_contact(x0, 2.95)
-    for g1, g2 in (pair_a_left, pair_a_right):
+    # input pair: A B, dummy, B A, each half a two-finger PCell, so that both
+    # sense nodes get two end drains and the same neighbours
+    halves = [Device("comp_pair_half", x0 - 2.90, 3.3), Device("comp_pair_half", x0 + 0.84, 3.3)]
+    dummies = [Device("comp_pair_dummy", x0 + offset - 0.59, 3.3) for offset in (-3.74, 0.0, 3.74)]
+    sense_p_drains = (halves[0].strips[0], halves[1].strips[2])
+    sense_n_drains = (halves[0].strips[2], halves[1].strips[0])
+    gates_a = (halves[0].gates[0], halves[1].gates[1])
+    gates_b = (halves[0].gates[1], halves[1].gates[0])
+
+    # inp on a poly bar under every finger, inn through Metal1 under the middle dummy
+    for g1, g2 in gates_a:
         box(GATPOLY, g1, 2.1, g2, 3.3)
-    box(GATPOLY, pair_a_left[0], 2.1, pair_a_right[1], 2.4)
+    box(GATPOLY, gates_a[0][0], 2.1, gates_a[1][1], 2.4)
     poly_contact(x0, 2.25)
+    for g1, g2 in gates_b:
+        box(GATPOLY, g1, 2.8, g2, 3.3)
+        poly_contact((g1 + g2) / 2, 2.95)
+    hline(METAL1, 2.95, sum(gates_b[0]) / 2, sum(gates_b[1]) / 2)
 
     # inp from the bottom edge, inn from its trunk
     via1(x0, 2.25)
@@ -229,58 +240,67 @@ def draw_comp(devices):
     vline(METAL2, x0 - 1.0, 1.45, 2.95)
     via2(x0 - 1.0, 1.7)
 
-    # sense_p joins the outer drains, sense_n the middle one, with bars of equal layer and near length
-    via1(sense_p, 4.05)
-    via1(sense_p_far, 4.05)
-    hline(METAL2, 4.05, sense_p - 0.145, sense_p_far + 0.145)
-    via1(sense_n, 6.3)
-    hline(METAL2, 6.3, x0 - 1.40, sense_p_far + 0.145)
-    sense_p_x, sense_n_x = sense_p, sense_p_far
+    # sense bars on Metal2, then a line each side up to the detectors
+    sense_p_x, sense_n_x = x0 - 1.5, x0 + 1.5
+    for drain in sense_p_drains:
+        via1(drain, 4.05)
+    hline(METAL2, 4.05, sense_p_drains[0] - 0.145, sense_p_drains[1] + 0.145)
+    for drain in sense_n_drains:
+        via1(drain, 6.3)
+    hline(METAL2, 6.3, sense_n_drains[0] - 0.145, sense_n_x + 0.1)
+
+    # sense_n runs on down as a stub, so both lines cross the same length of inn gate
     vline(METAL2, sense_p_x, 3.9, 28.77)
-    vline(METAL2, sense_n_x, 6.15, 28.77)
+    vline(METAL2, sense_n_x, 4.41, 28.77)
 
-    # the pair sits in a well of its own on common, tied at its top
-    tap(x0 - 3.39, 7.8, x0 + 3.39, 8.3, substrate=False)
-    box(NWELL, x0 - 4.01, 2.68, x0 + 4.01, 8.92)
-    pair.strip_up(1, 7.9)
-    pair.strip_up(3, 7.9)
+    # the pair's own well on common, tied at its top, dummies shorted to it
+    tap(x0 - 4.33, 8.0, x0 + 4.33, 8.5, substrate=False)
+    box(NWELL, x0 - 4.95, 2.68, x0 + 4.95, 9.12)
+    for half in halves:
+        half.strip_up(1, 8.1)
+    for dummy in dummies:
+        dummy.strip_up(0, 8.1)
+        dummy.strip_up(1, 8.1)
+        dummy.gate_up(0, 7.63)
+        vline(METAL1, dummy.gate_x(0), 7.63, 8.1, 0.3)
 
-    switch = Device("comp_switch", x0 - 0.59, 11.4)
-    switch.strip_down(0, 8.1)
+    # tail switch; strobe_b comes down both sides alike so that its edge kicks the sense lines alike
+    switch = Device("comp_switch", x0 - 0.59, 11.6)
+    switch.strip_down(0, 8.4)
     switch.strip_up(1, 14.15)
-    switch.gate_up(0, 12.74)
-    hline(METAL1, 12.74, x0 - 3.145, x0 + 0.15)
-    via1(x0 - 3.0, 12.74)
-    vline(METAL2, x0 - 3.0, 12.74, 32.7)
-    via2(x0 - 3.0, 32.7)
+    switch.gate_up(0, 12.94)
+    stack(x0, 12.94, across=True)
+    hline(METAL3, 12.94, x0 - 3.0, x0 + 3.0)
+    for x in (x0 - 3.0, x0 + 3.0):
+        via2(x, 12.94)
+        vline(METAL2, x, 12.94, 32.7)
+        via2(x, 32.7)
 
     for side in (-1, 1):
-        # pair dummies, every terminal on common
-        dummy = Device("comp_pair_dummy", x0 + side * 2.8 - 0.59, 3.3)
-        dummy.strip_up(0, 7.9)
-        dummy.strip_up(1, 7.9)
-        dummy.gate_down(0, 2.95)
-        dummy.strip_down(0, 2.95)
-        hline(METAL1, 2.95, dummy.strips[0], dummy.gate_x(0))
-
-        # MOS capacitor halves on pbias
-        decouple = Device("comp_decouple", x0 - 17.13 if side < 0 else x0 + 6.45, 3.3)
-        gate1, gate2 = decouple.gates[0]
-        box(GATPOLY, gate1, 13.3, gate2, 13.85)
-        x = gate1 + 0.3
-        while x < gate2 - 0.3:
-            box(CONT, x - 0.08, 13.55, x + 0.08, 13.71)
-            x += 0.5
-        box(METAL1, gate1 + 0.17, 13.5, x - 0.5 + 0.13, 13.76)
-        for strip in decouple.strips:
-            via1(strip, 12.5)
-            vline(METAL2, strip, 12.5, 17.75)
-            stack(strip, 17.75)
+        # MOS capacitor halves on pbias, turned so that the gate contacts face the pair
+        inner = x0 + side * 7.37
+        place(comp, devices["comp_decouple"], inner, 2.45 if side < 0 else 13.13, rotation=side * -math.pi / 2)
+        box(GATPOLY, inner, 2.79, inner - side * 0.6, 12.79)
+        contact_x = inner - side * 0.37
+        y = 3.1
+        while y < 12.6:
+            box(CONT, contact_x - 0.08, y - 0.08, contact_x + 0.08, y + 0.08)
+            y += 0.5
+        box(METAL1, contact_x - 0.15, 2.97, contact_x + 0.15, y - 0.5 + 0.13)
+        via1(contact_x, 12.3)
+        vline(METAL2, contact_x, 12.3, 16.9)
+        via2(contact_x, 16.9)
+        outer = x0 + side * 16.9
+        for strip_y in (2.6, 12.98):
+            via1(outer, strip_y)
+        via1(x0 + side * 9.5, 12.98)
+        vline(METAL2, x0 + side * 9.5, 12.98, 17.75)
+        stack(x0 + side * 9.5, 17.75)
 
         # the outer riser also joins the two vdd trunks
-        outer_strip = decouple.strips[0] if side < 0 else decouple.strips[1]
-        vline(METAL2, outer_strip, 17.75, 30.5)
-        via2(outer_strip, 30.5)
+        vline(METAL2, outer, 2.6, 30.5)
+        stack(outer, 17.75)
+        via2(outer, 30.5)
 
         # tail source halves, drains toward the middle
         source = Device("comp_source", x0 - 14.5 if side < 0 else x0 + 2.3, 14.7)
@@ -291,40 +311,38 @@ def draw_comp(devices):
         for strip in sources:
             source.strip_up(source.strips.index(strip), 17.6)
         box(GATPOLY, source.gates[0][0], 16.82, source.gates[-1][1], 17.22)
-        for strip in drains:
-            if abs(strip - x0) < 3:
-                continue
-            box(CONT, strip - 0.08, 16.99, strip + 0.08, 17.15)
-            box(METAL1, strip - 0.15, 16.94, strip + 0.15, 17.2)
-            stack(strip, 17.07)
-        pbias_x = x0 + side * 11.97
-        via1(pbias_x, 13.63)
-        vline(METAL2, pbias_x, 13.63, 17.07)
+        strip = x0 + side * 11.97
+        box(CONT, strip - 0.08, 16.99, strip + 0.08, 17.15)
+        box(METAL1, strip - 0.15, 16.94, strip + 0.15, 17.2)
+        stack(strip, 17.07)
 
     hline(METAL1, 14.15, x0 - 14.5, x0 + 14.5)
     tap(x0 - 17.13, 17.5, x0 + 17.13, 18.0, substrate=False)
-    box(NWELL, x0 - 17.75, 2.68, x0 - 5.83, 18.62)
-    box(NWELL, x0 + 5.83, 2.68, x0 + 17.75, 18.62)
-    box(NWELL, x0 - 17.75, 10.75, x0 + 17.75, 18.62)
+    box(NWELL, 0, 1.83, x0 - 6.75, 18.62)
+    box(NWELL, x0 + 6.75, 1.83, COMP_WIDTH, 18.62)
+    box(NWELL, 0, 10.92, COMP_WIDTH, 18.62)
 
     # latch, cross-coupled through M1 above and below, point-symmetric
-    latch = Device("comp_latch", x0 - 1.53, 20.6)
-    latch.gate_up(0, 22.95)
-    hline(METAL1, 22.95, latch.gate_x(0) - 0.15, latch.strips[2] + 0.08)
-    latch.strip_up(2, 23.1)
-    latch.gate_down(1, 20.25)
-    hline(METAL1, 20.25, latch.strips[0] - 0.08, latch.gate_x(1) + 0.15)
-    latch.strip_down(0, 20.1)
+    # The lower cross wire sees the tap and so carries more load. It is sense_n, which
+    # evens out the longer sense_p bar in the pair.
+    latch = Device("comp_latch", x0 - 1.53, 20.8)
+    latch.gate_up(1, 23.15)
+    hline(METAL1, 23.15, latch.gate_x(1), latch.strips[0], 0.2)
+    latch.strip_up(0, 23.3)
+    latch.gate_down(0, 20.45)
+    hline(METAL1, 20.45, latch.strips[2], latch.gate_x(0), 0.2)
+    latch.strip_down(2, 20.3)
     via1(x0, 19.55)
     vline(METAL2, x0, 19.55, 26.7)
-    via1(x0, 21.6)
+    via1(x0, 21.8)
 
-    reset = Device("comp_reset", x0 - 1.13, 23.6)
-    box(GATPOLY, reset.gates[0][0], 24.72, reset.gates[1][1], 25.1)
-    poly_contact(x0, 24.95)
-    hline(METAL1, 24.95, x0 - 2.545, x0 + 0.15)
-    stack(x0 - 2.4, 24.95)
-    via1(x0, 24.1)
+    reset = Device("comp_reset", x0 - 1.13, 23.8)
+    box(GATPOLY, reset.gates[0][0], 24.92, reset.gates[1][1], 25.3)
+    poly_contact(x0, 25.15)
+    hline(METAL1, 25.15, x0 - 2.545, x0 + 2.545)
+    stack(x0 - 2.4, 25.15)
+    stack(x0 + 2.4, 25.15)
+    via1(x0, 24.3)
 
     detect_n = Device("comp_detect_n", x0 - 1.13, 25.7)
     via1(x0, 26.7)
@@ -333,10 +351,10 @@ def draw_comp(devices):
 
     for side, sense_x in ((-1, sense_p_x), (1, sense_n_x)):
         outer = 0 if side < 0 else -1
-        hline(METAL1, 21.6, sense_x, latch.strips[outer], 0.33)
-        via1(sense_x, 21.6)
-        hline(METAL1, 24.1, sense_x, reset.strips[outer], 0.33)
-        via1(sense_x, 24.1)
+        hline(METAL1, 21.8, sense_x, latch.strips[outer], 0.33)
+        via1(sense_x, 21.8)
+        hline(METAL1, 24.3, sense_x, reset.strips[outer], 0.33)
+        via1(sense_x, 24.3)
 
         # detectors, gates on the sense line of their own side
         gate = 0 if side < 0 else 1
@@ -353,11 +371,11 @@ def draw_comp(devices):
         hline(METAL3, 26.7, level_low, x0 + side * 5.71)
 
         # latch dummies at vss
-        dummy = Device("comp_latch_dummy", x0 + side * 2.97 - 0.84, 20.6)
+        dummy = Device("comp_latch_dummy", x0 + side * 2.97 - 0.84, 20.8)
         dummy.strip_down(0, 19.8)
         dummy.strip_down(1, 19.8)
-        dummy.gate_down(0, 20.25)
-        vline(METAL1, dummy.gate_x(0), 19.8, 20.25, 0.3)
+        dummy.gate_down(0, 20.45)
+        vline(METAL1, dummy.gate_x(0), 19.8, 20.45, 0.3)
 
         # inverter from the detector and half of the NOR latch, strips counted from the middle
         logic_n = Device("comp_logic_n", x0 - 8.36 if side < 0 else x0 + 5.12, 20.6)
@@ -410,6 +428,7 @@ def draw_comp(devices):
     vline(METAL1, strobe_n.strips[1], 21.0, 24.8, 0.16)
     stack(strobe_n.strips[1], 24.95)
     hline(METAL3, 24.95, strobe_n.strips[1], x0 - 2.4)
+    vline(METAL3, x0 - 2.4, 24.95, 25.15, 0.29)
 
     # output inverter on vdd_d, in a well of its own
     out_n = Device("comp_out_n", x0 + 11.2, 20.6)
