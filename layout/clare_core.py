@@ -221,20 +221,20 @@ def draw_comp(devices):
     gates_a = (halves[0].gates[0], halves[1].gates[1])
     gates_b = (halves[0].gates[1], halves[1].gates[0])
 
-    # inp on a poly bar under every finger, inn through Metal1 under the middle dummy
+    # inp gates joined in poly below, inn gates through Metal1 under the middle dummy
     for g1, g2 in gates_a:
         box(GATPOLY, g1, 2.1, g2, 3.3)
     box(GATPOLY, gates_a[0][0], 2.1, gates_a[1][1], 2.4)
-    poly_contact(x0, 2.25)
+    poly_contact(COMP_INP_X, 2.25)
     for g1, g2 in gates_b:
         box(GATPOLY, g1, 2.8, g2, 3.3)
         poly_contact((g1 + g2) / 2, 2.95)
     hline(METAL1, 2.95, sum(gates_b[0]) / 2, sum(gates_b[1]) / 2)
 
     # inp from the bottom edge, inn from its trunk
-    via1(x0, 2.25)
-    vline(METAL2, x0, 0, 2.25)
-    label(comp, METAL2, "inp", x0, 0.1)
+    via1(COMP_INP_X, 2.25)
+    vline(METAL2, COMP_INP_X, 0, 2.25)
+    label(comp, METAL2, "inp", COMP_INP_X, 0.1)
     via1(x0, 2.95)
     hline(METAL2, 2.95, x0 - 1.1, x0 + 0.145, 0.2)
     vline(METAL2, x0 - 1.0, 1.45, 2.95)
@@ -249,7 +249,8 @@ def draw_comp(devices):
         via1(drain, 6.3)
     hline(METAL2, 6.3, sense_n_drains[0] - 0.145, sense_n_x + 0.1)
 
-    # sense_n runs on down as a stub, so both lines cross the same length of inn gate
+    # The sense_n line runs on below its bar, so that both lines cross about the same length
+    # of inn gate.
     vline(METAL2, sense_p_x, 3.9, 28.77)
     vline(METAL2, sense_n_x, 4.41, 28.77)
 
@@ -264,7 +265,8 @@ def draw_comp(devices):
         dummy.gate_up(0, 7.63)
         vline(METAL1, dummy.gate_x(0), 7.63, 8.1, 0.3)
 
-    # tail switch; strobe_b comes down both sides alike so that its edge kicks the sense lines alike
+    # tail switch
+    # strobe_b comes down on both sides of the sense lines, so that its edge couples into both alike.
     switch = Device("comp_switch", x0 - 0.59, 11.6)
     switch.strip_down(0, 8.4)
     switch.strip_up(1, 14.15)
@@ -277,7 +279,9 @@ def draw_comp(devices):
         via2(x, 32.7)
 
     for side in (-1, 1):
-        # MOS capacitor halves on pbias, turned so that the gate contacts face the pair
+        # MOS capacitor halves on pbias
+        # They are turned a quarter, with their gate contacts toward the pair, which keeps the
+        # cell 36 um wide with the pair's own well between them.
         inner = x0 + side * 7.37
         place(comp, devices["comp_decouple"], inner, 2.45 if side < 0 else 13.13, rotation=side * -math.pi / 2)
         box(GATPOLY, inner, 2.79, inner - side * 0.6, 12.79)
@@ -290,17 +294,17 @@ def draw_comp(devices):
         via1(contact_x, 12.3)
         vline(METAL2, contact_x, 12.3, 16.9)
         via2(contact_x, 16.9)
-        outer = x0 + side * 16.9
+        riser = x0 + side * 16.9
         for strip_y in (2.6, 12.98):
-            via1(outer, strip_y)
+            via1(riser, strip_y)
         via1(x0 + side * 9.5, 12.98)
         vline(METAL2, x0 + side * 9.5, 12.98, 17.75)
         stack(x0 + side * 9.5, 17.75)
 
         # the outer riser also joins the two vdd trunks
-        vline(METAL2, outer, 2.6, 30.5)
-        stack(outer, 17.75)
-        via2(outer, 30.5)
+        vline(METAL2, riser, 2.6, 30.5)
+        stack(riser, 17.75)
+        via2(riser, 30.5)
 
         # tail source halves, drains toward the middle
         source = Device("comp_source", x0 - 14.5 if side < 0 else x0 + 2.3, 14.7)
@@ -309,7 +313,7 @@ def draw_comp(devices):
         for strip in drains:
             vline(METAL1, strip, 14.0, 14.8, 0.16)
         for strip in sources:
-            source.strip_up(source.strips.index(strip), 17.6)
+            vline(METAL1, strip, 16.6, 17.6, 0.16)
         box(GATPOLY, source.gates[0][0], 16.82, source.gates[-1][1], 17.22)
         strip = x0 + side * 11.97
         box(CONT, strip - 0.08, 16.99, strip + 0.08, 17.15)
@@ -322,7 +326,7 @@ def draw_comp(devices):
     box(NWELL, x0 + 6.75, 1.83, COMP_WIDTH, 18.62)
     box(NWELL, 0, 10.92, COMP_WIDTH, 18.62)
 
-    # latch, cross-coupled through M1 above and below, point-symmetric
+    # cross-coupled latch
     # The lower cross wire sees the tap and so carries more load. It is sense_n, which
     # evens out the longer sense_p bar in the pair.
     latch = Device("comp_latch", x0 - 1.53, 20.8)
@@ -350,10 +354,10 @@ def draw_comp(devices):
     detect_p.strip_up(1, 30.2)
 
     for side, sense_x in ((-1, sense_p_x), (1, sense_n_x)):
-        outer = 0 if side < 0 else -1
-        hline(METAL1, 21.8, sense_x, latch.strips[outer], 0.33)
+        edge = 0 if side < 0 else -1
+        hline(METAL1, 21.8, sense_x, latch.strips[edge], 0.33)
         via1(sense_x, 21.8)
-        hline(METAL1, 24.3, sense_x, reset.strips[outer], 0.33)
+        hline(METAL1, 24.3, sense_x, reset.strips[edge], 0.33)
         via1(sense_x, 24.3)
 
         # detectors, gates on the sense line of their own side
@@ -363,12 +367,12 @@ def draw_comp(devices):
         via1(sense_x, 28.05)
         detect_p.gate_down(gate, 28.77, x=sense_x)
         via1(sense_x, 28.77)
-        level_low = detect_n.strips[outer]
-        level_high = detect_p.strips[outer]
-        stack(level_low, 26.7)
-        stack(level_high, 29.35)
-        vline(METAL3, level_high, 26.7, 29.35, 0.3)
-        hline(METAL3, 26.7, level_low, x0 + side * 5.71)
+        detector_n_drain = detect_n.strips[edge]
+        detector_p_drain = detect_p.strips[edge]
+        stack(detector_n_drain, 26.7)
+        stack(detector_p_drain, 29.35)
+        vline(METAL3, detector_p_drain, 26.7, 29.35, 0.3)
+        hline(METAL3, 26.7, detector_n_drain, x0 + side * 5.71)
 
         # latch dummies at vss
         dummy = Device("comp_latch_dummy", x0 + side * 2.97 - 0.84, 20.8)
@@ -400,9 +404,9 @@ def draw_comp(devices):
         logic_n.strip_down(logic_n.strips.index(n_strips[1]), 19.8)
         logic_n.strip_down(logic_n.strips.index(n_strips[3]), 19.8)
         logic_p.strip_up(logic_p.strips.index(p_strips[1]), 30.2)
-        output_x = n_strips[2]
-        vline(METAL1, output_x, 20.28, 24.0, 0.16)
-        hline(METAL1, 24.0, output_x, p_strips[3])
+        latch_output = n_strips[2]
+        vline(METAL1, latch_output, 20.28, 24.0, 0.16)
+        hline(METAL1, 24.0, latch_output, p_strips[3])
         vline(METAL1, p_strips[3], 24.0, 24.8, 0.16)
 
     # q from the clear side and q_b from the set side cross on Metal3
@@ -431,17 +435,17 @@ def draw_comp(devices):
     vline(METAL3, x0 - 2.4, 24.95, 25.15, 0.29)
 
     # output inverter on vdd_d, in a well of its own
-    out_n = Device("comp_out_n", x0 + 11.2, 20.6)
-    out_p = Device("comp_out_p", x0 + 11.2, 22.9)
+    out_n = Device("comp_out_n", COMP_T_X - 0.15, 20.6)
+    out_p = Device("comp_out_p", COMP_T_X - 0.15, 22.9)
     box(GATPOLY, out_p.gates[0][0], 21.6, out_p.gates[0][1], 22.9)
     poly_contact(out_p.gate_x(0), 22.25)
     stack(out_p.gate_x(0), 22.25)
     vline(METAL3, out_p.gate_x(0), 20.45, 22.25, 0.3)
     out_n.strip_down(1, 19.8)
     vline(METAL1, out_n.strips[0], 21.5, 23.0, 0.16)
-    via1(out_n.strips[0], 23.9)
-    vline(METAL2, out_n.strips[0], 23.9, COMP_HEIGHT)
-    label(comp, METAL2, "t", out_n.strips[0], COMP_HEIGHT - 0.1)
+    via1(COMP_T_X, 23.9)
+    vline(METAL2, COMP_T_X, 23.9, COMP_HEIGHT)
+    label(comp, METAL2, "t", COMP_T_X, COMP_HEIGHT - 0.1)
     tap(x0 + 12.9, 22.9, x0 + 13.5, 24.9, substrate=False)
     hline(METAL1, 23.9, out_p.strips[1], x0 + 12.9)
     stack(x0 + 13.2, 24.5)
