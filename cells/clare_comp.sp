@@ -64,5 +64,4 @@ xnor_clear_d q q_b clear_mid vdd sg13_hv_pmos w=2u l=0.5u
 * on vdd_d, so the PMOS is off with its gate at vdd, 2/0.5 for drive at 1.08 V
 xout_n t q_b vss vss sg13_hv_nmos w=1u l=0.6u
 xout_p t q_b vdd_d vdd_d sg13_hv_pmos w=2u l=0.5u
-
 .ends clare_comp
