@@ -76,7 +76,7 @@ RECORD_JOBS ?= 2
 CROSSINGS := slow_cold_3v6 fast_hot_2v7 ss_hot_rc_bcs ss_cold_rc_bcs ff_cold_rc_wcs
 CROSSING_BENCHES := ia_step ladder_taps comp_decision comp_offset mux_ron lvlup
 
-.PHONY: crossings stress kit_margin
+.PHONY: crossings stress kit_margin coupling_shift
 
 # each block's shortest bench at the crossings of records/crossings.toml
 crossings:
@@ -114,3 +114,17 @@ kit_margin:
 	  done; \
 	done
 	@$(PYTHON) records/row_table.py --allow-missed build/kit_margin/*.log
+
+# Trip points of comparators 1 and 7 through atest with the floorplan's coupling capacitors
+# in clare_channel.sp and with a copy that leaves them out; the shift must stay under 2 mV.
+coupling_shift: logic layout
+	@rm -rf build/coupling_shift && mkdir -p build/coupling build/coupling_shift
+	@awk '!($$1 ~ /^cf_/ && $$3 != "vss")' cells/clare_channel.sp > build/coupling/clare_channel_uncoupled.sp
+	@sed 's|^\.include \.\./cells/clare_channel\.sp|.include $(CURDIR)/build/coupling/clare_channel_uncoupled.sp|; s|^\.include channel_fixture\.inc|.include $(CURDIR)/benches/channel_fixture.inc|' \
+	  benches/trip_points.sp > build/coupling/trip_points_uncoupled.sp
+	@grep -q clare_channel_uncoupled build/coupling/trip_points_uncoupled.sp || { echo "coupling_shift: no uncoupled deck"; exit 1; }
+	@for bench in trip_coupled trip_uncoupled; do \
+	  $(SIGNOFF) sim records/coupling.toml $$bench --corner tt --samples 0 -j $(RECORD_JOBS) \
+	    --out build/coupling_shift/$$bench > build/coupling_shift/$$bench.log 2>&1 || { cat build/coupling_shift/$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) records/coupling_shift.py build/coupling_shift/trip_coupled.log build/coupling_shift/trip_uncoupled.log
