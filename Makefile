@@ -27,7 +27,7 @@ logic:
 	$(MAKE) -C logic
 
 # drawn core, build/layout/*.gds
-DRAWN := build/layout/clare_comp.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
+DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
 
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout
@@ -35,7 +35,7 @@ layout: venv
 # PNG of each drawn cell for the datasheet, committed
 layout_plots: layout
 	@mkdir -p doc/plots
-	for cell in clare_comp clare_ladder clare_core; do \
+	for cell in clare_comp clare_lvlup clare_ladder clare_core; do \
 	  $(VENV_PYTHON) layout/plot_layout.py build/layout/$$cell.gds $$cell doc/plots/$$cell.png || exit 1; \
 	done
 

@@ -35,13 +35,4 @@ xout_p out drive_b vdd vdd sg13_hv_pmos w=8u l=0.5u
 * 2/0.6 with 4/0.5, 0.15 ns into 50 fF (delay table)
 xoutb_n out_b out vss vss sg13_hv_nmos w=2u l=0.6u
 xoutb_p out_b out vdd vdd sg13_hv_pmos w=4u l=0.5u
-
-* wire estimates
-cw_in_b in_b vss 1f
-cw_up up vss 1f
-cw_up_b up_b vss 1f
-cw_drive drive vss 1f
-cw_drive_b drive_b vss 1f
-cw_out out vss 2f
-cw_out_b out_b vss 2f
 .ends clare_lvlup

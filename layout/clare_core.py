@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws clare_comp, clare_ladder and the floorplan clare_core from the kit's PCells."""
+"""Draws clare_comp, clare_lvlup, clare_ladder and the floorplan clare_core from the kit's PCells."""
 
 import argparse
 import json
@@ -69,6 +69,26 @@ def ladder_gap_x(unit):
 LADDER_VREF_X = ladder_gap_x(0)
 LADDER_TAP_X = tuple(ladder_gap_x(unit) for unit in LADDER_TAP_UNITS)
 
+# level shifter geometry
+# NMOS actives stand on one line above the vss rail and PMOS actives hang from one line below
+# the supply rails, so that every source strip reaches its rail straight.
+LVLUP_WIDTH = 29.6
+LVLUP_HEIGHT = 9.1
+LVLUP_N_Y = 1.5
+LVLUP_P_TOP = 7.4
+LVLUP_WELL_Y = 4.6
+LVLUP_RAIL = (7.8, 8.5)
+LVLUP_PULL_GATE_Y = 3.9
+LVLUP_GATE_Y = 4.45
+LVLUP_LOAD_GATE_Y = 6.45
+LVLUP_IN_X = 1.0
+LVLUP_DUMMY_X = 7.2
+LVLUP_PULL_X = 9.0
+LVLUP_PULL_GAP = 0.5
+LVLUP_PRE_X = 20.4
+LVLUP_OUT_X = (22.7, 22.3)
+LVLUP_OUTB_P_X = 26.8
+
 # floorplan
 CORE_BANK_X = 8.0
 CORE_MARGIN = 7.0
@@ -104,6 +124,18 @@ DEVICES = {
     "comp_strobe_p": ("pmosHV", {"w": "0.5u", "l": "1u", "ng": "1"}),
     "comp_out_n": ("nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}),
     "comp_out_p": ("pmosHV", {"w": "2u", "l": "0.5u", "ng": "1"}),
+    "lvlup_in_n": ("nmosHV", {"w": "2u", "l": "0.6u", "ng": "1"}),
+    "lvlup_in_p": ("pmosHV", {"w": "6u", "l": "0.5u", "ng": "3"}),
+    "lvlup_pull": ("nmosHV", {"w": "8u", "l": "0.6u", "ng": "4"}),
+    "lvlup_load": ("pmosHV", {"w": "0.5u", "l": "1u", "ng": "1"}),
+    "lvlup_buffer_n": ("nmosHV", {"w": "0.5u", "l": "0.6u", "ng": "1"}),
+    "lvlup_buffer_p": ("pmosHV", {"w": "1u", "l": "0.5u", "ng": "1"}),
+    "lvlup_pre_n": ("nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}),
+    "lvlup_pre_p": ("pmosHV", {"w": "2u", "l": "0.5u", "ng": "1"}),
+    "lvlup_out_n": ("nmosHV", {"w": "4u", "l": "0.6u", "ng": "2"}),
+    "lvlup_out_p": ("pmosHV", {"w": "8u", "l": "0.5u", "ng": "4"}),
+    "lvlup_outb_n": ("nmosHV", {"w": "2u", "l": "0.6u", "ng": "1"}),
+    "lvlup_outb_p": ("pmosHV", {"w": "4u", "l": "0.5u", "ng": "2"}),
 }
 
 
@@ -531,6 +563,164 @@ def draw_comp(devices):
     return comp
 
 
+def active_size(device):
+    """Width and height of a library device's active area."""
+    boxes = [p.bounding_box() for p in device.get_polygons() if (p.layer, p.datatype) == ACTIV]
+    return max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+
+
+def draw_lvlup(devices):
+    lvlup = gdstk.Cell("clare_lvlup")
+    pen = Pen(lvlup, devices)
+    width, height = LVLUP_WIDTH, LVLUP_HEIGHT
+
+    def nmos(name, x):
+        return pen.device(name, x, LVLUP_N_Y)
+
+    def pmos(name, x):
+        return pen.device(name, x, LVLUP_P_TOP - active_size(devices[name])[1])
+
+    def centred(name, other):
+        """x that centres the library device name on the placed device other."""
+        return other.x1 + (other.width - active_size(devices[name])[0]) / 2
+
+    def via_y(device):
+        """Drain via height, half a micron short of the active's edge on the gate side, or mid-strip."""
+        inset = max(device.height - 0.5, device.height / 2)
+        return device.y1 + inset if device.y1 < LVLUP_WELL_Y else device.y2 - inset
+
+    def drains(device, strips, x):
+        """Via1 on each drain strip, joined on Metal2 as far as x."""
+        y = via_y(device)
+        centres = [device.strips[k] for k in strips]
+        for centre in centres:
+            pen.via1(centre, y)
+        pen.hline(METAL2, y, min(centres + [x]) - 0.145, max(centres + [x]) + 0.145, 0.29)
+        return y
+
+    def sources(device, strips):
+        for k in strips:
+            if device.y1 < LVLUP_WELL_Y:
+                device.strip_down(k, 1.0)
+            else:
+                device.strip_up(k, LVLUP_RAIL[0] + 0.1)
+
+    def gate_bar(devices_on_bar, y, contact_x):
+        """Every gate of the given devices joined by a poly bar at y, with one contact."""
+        gates = [gate for device in devices_on_bar for gate in device.gates]
+        for device in devices_on_bar:
+            for g1, g2 in device.gates:
+                if device.y1 < LVLUP_WELL_Y:
+                    pen.box(GATPOLY, g1, device.y2, g2, y + 0.15)
+                else:
+                    pen.box(GATPOLY, g1, y - 0.15, g2, device.y1)
+        pen.box(GATPOLY, min(g[0] for g in gates), y - 0.15, max(g[1] for g in gates), y + 0.15)
+        pen.poly_contact(contact_x, y)
+
+    def inverter(n, p, n_drains, p_drains, contact_x):
+        """Gates on the middle bar, drains joined on a Metal2 line over the NMOS drain; returns its x."""
+        gate_bar((n, p), LVLUP_GATE_Y, contact_x)
+        x = n.strips[n_drains[0]]
+        low, high = drains(n, n_drains, x), drains(p, p_drains, x)
+        pen.vline(METAL2, x, low, high)
+        sources(n, [k for k in range(len(n.strips)) if k not in n_drains])
+        sources(p, [k for k in range(len(p.strips)) if k not in p_drains])
+        return x
+
+    def link(x1, x2):
+        """One stage's output into the next stage's gate contact, on Metal1 along the gate bars."""
+        pen.via1(x1, LVLUP_GATE_Y)
+        pen.hline(METAL1, LVLUP_GATE_Y, x1, x2, 0.2)
+
+    # rails, substrate tie along the bottom, well ties under the supply rails
+    pen.tap(0.5, 0.3, width - 0.5, 0.8, substrate=True)
+    pen.box(METAL1, 0, 0, width, 1.1)
+    label(lvlup, METAL1, "vss", 0.3, 0.55)
+    in_width = active_size(devices["lvlup_in_p"])[0]
+    vdd_d_well = (LVLUP_IN_X - 0.62, LVLUP_IN_X + in_width + 0.62)
+    vdd_well = (LVLUP_DUMMY_X - 0.62, LVLUP_OUTB_P_X + active_size(devices["lvlup_outb_p"])[0] + 0.62)
+    for (left, right), net in ((vdd_d_well, "vdd_d"), (vdd_well, "vdd")):
+        pen.box(NWELL, left, LVLUP_WELL_Y, right, height)
+        pen.tap(left + 0.62, LVLUP_RAIL[0] + 0.1, right - 0.62, LVLUP_RAIL[1] - 0.1, substrate=False)
+        pen.box(METAL1, left + 0.3, LVLUP_RAIL[0], right - 0.3, LVLUP_RAIL[1])
+        label(lvlup, METAL1, net, left + 0.6, sum(LVLUP_RAIL) / 2)
+
+    # input inverter on vdd_d, its PMOS in the well of its own
+    in_p = pmos("lvlup_in_p", LVLUP_IN_X)
+    in_n = nmos("lvlup_in_n", centred("lvlup_in_n", in_p))
+    in_b_x = inverter(in_n, in_p, [1], [0, 2], in_p.gate_x(0))
+
+    # shifter: pull-downs and loads in mirror image about the axis
+    pull_width, _ = active_size(devices["lvlup_pull"])
+    load_width, _ = active_size(devices["lvlup_load"])
+    axis = LVLUP_PULL_X + pull_width + LVLUP_PULL_GAP / 2
+    pull_b = nmos("lvlup_pull", LVLUP_PULL_X)
+    pull = nmos("lvlup_pull", 2 * axis - LVLUP_PULL_X - pull_width)
+    load_b = pmos("lvlup_load", LVLUP_PULL_X + (pull_width - load_width) / 2)
+    load = pmos("lvlup_load", 2 * axis - load_b.x1 - load_width)
+    for device in (pull_b, pull):
+        sources(device, [0, 2, 4])
+    sources(load_b, [0])
+    sources(load, [1])
+
+    # up on the left, up_b on the right, each from the pull-down's inner drain to the load's
+    up_x, up_b_x = pull_b.strips[3], pull.strips[1]
+    for device, load_device, x, strip in ((pull_b, load_b, up_x, 1), (pull, load, up_b_x, 0)):
+        low = drains(device, [1, 3], x)
+        high = drains(load_device, [strip], x)
+        pen.vline(METAL2, x, low, high)
+
+    # pull-down gates, in_b on Metal1 from the left, in on Metal3 from the input
+    for device, gate in ((pull_b, 2), (pull, 1)):
+        gate_bar((device,), LVLUP_PULL_GATE_Y, device.gate_x(gate))
+    pen.via1(in_b_x, LVLUP_PULL_GATE_Y)
+    pen.hline(METAL1, LVLUP_PULL_GATE_Y, in_b_x, pull_b.gate_x(2), 0.2)
+    pen.stack(in_p.gate_x(0), LVLUP_GATE_Y)
+    pen.stack(pull.gate_x(1), LVLUP_PULL_GATE_Y)
+    pen.hline(METAL3, LVLUP_GATE_Y, 0.2, pull.gate_x(1) + 0.15)
+    pen.vline(METAL3, pull.gate_x(1), LVLUP_PULL_GATE_Y, LVLUP_GATE_Y, 0.3)
+    label(lvlup, METAL3, "in", 0.4, LVLUP_GATE_Y)
+
+    # Cross-coupled load gates. up crosses on Metal1 and up_b on Metal3 over the same span,
+    # because the two crossings can't share a layer.
+    for device in (load_b, load):
+        device.gate_down(0, LVLUP_LOAD_GATE_Y)
+    pen.via1(up_x, LVLUP_LOAD_GATE_Y)
+    pen.hline(METAL1, LVLUP_LOAD_GATE_Y, up_x, load.gate_x(0), 0.2)
+    pen.stack(load_b.gate_x(0), LVLUP_LOAD_GATE_Y)
+    pen.via2(up_b_x, LVLUP_LOAD_GATE_Y)
+    pen.hline(METAL3, LVLUP_LOAD_GATE_Y, load_b.gate_x(0), up_b_x)
+
+    # buffer on up_b and its dummy on up, mirror images
+    buffer_n = nmos("lvlup_buffer_n", 2 * axis - LVLUP_DUMMY_X - active_size(devices["lvlup_buffer_n"])[0])
+    buffer_p = pmos("lvlup_buffer_p", centred("lvlup_buffer_p", buffer_n))
+    dummy_n = nmos("lvlup_buffer_n", LVLUP_DUMMY_X)
+    dummy_p = pmos("lvlup_buffer_p", centred("lvlup_buffer_p", dummy_n))
+    inverter(dummy_n, dummy_p, [0], [0], dummy_n.gate_x(0))
+    drive_x = inverter(buffer_n, buffer_p, [1], [1], buffer_n.gate_x(0))
+    link(up_x, dummy_n.gate_x(0))
+    link(up_b_x, buffer_n.gate_x(0))
+
+    # pre-driver and the two output buffers
+    pre_n = nmos("lvlup_pre_n", LVLUP_PRE_X)
+    pre_p = pmos("lvlup_pre_p", centred("lvlup_pre_p", pre_n))
+    drive_b_x = inverter(pre_n, pre_p, [1], [1], pre_n.gate_x(0))
+    link(drive_x, pre_n.gate_x(0))
+    out_n = nmos("lvlup_out_n", LVLUP_OUT_X[0])
+    out_p = pmos("lvlup_out_p", LVLUP_OUT_X[1])
+    out_x = inverter(out_n, out_p, [1], [1, 3], out_p.gate_x(0))
+    link(drive_b_x, out_p.gate_x(0))
+    outb_p = pmos("lvlup_outb_p", LVLUP_OUTB_P_X)
+    outb_n = nmos("lvlup_outb_n", centred("lvlup_outb_n", outb_p))
+    out_b_x = inverter(outb_n, outb_p, [1], [1], outb_p.gate_x(0))
+    link(out_x, outb_p.gate_x(0))
+    label(lvlup, METAL2, "out", out_x, LVLUP_GATE_Y)
+    label(lvlup, METAL2, "out_b", out_b_x, LVLUP_GATE_Y)
+
+    pen.box(THICKGATEOX, 0, 0, width, height)
+    return lvlup
+
+
 def draw_ladder(devices):
     ladder = gdstk.Cell("clare_ladder")
     pitch = LADDER_PITCH
@@ -690,10 +880,11 @@ def main():
 
     devices = make_devices(arguments.out)
     comp = draw_comp(devices)
+    lvlup = draw_lvlup(devices)
     ladder = draw_ladder(devices)
     core = draw_core(devices, comp, ladder)
 
-    for top in (comp, ladder, core):
+    for top in (comp, lvlup, ladder, core):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(arguments.out / f"{top.name}.gds"))
