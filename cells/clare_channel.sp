@@ -46,7 +46,7 @@ cf_tap7 tap7 vss 3.87f
 cf_tap1_tap2 tap1 tap2 0.36f
 cf_tap6_tap7 tap6 tap7 0.36f
 
-* strobe lines from the level shifters to the bank, estimated; the shifters are not drawn
+* strobe lines from the level shifters to the bank, estimated; the floorplan does not place the shifters yet
 cw_strobe strobe_hv vss 20f
 cw_strobe_b strobe_hv_b vss 20f
 .ends clare_channel
