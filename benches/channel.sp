@@ -31,7 +31,7 @@ rclk clk_src clk 1k
 * and ngspice fell back to a transient one. A 1 TOhm shunt on each node (under 4 pA) fixes it.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-tran 5n 11.2u
+tran 5n 11.2u 0 50n
 meas tran bus_start_v find v(xchan.bus) at=0.999u
 meas tran amp_v find v(xchan.amp) at=10.999u
 meas tran code0_v find v(code0) at=11.18u

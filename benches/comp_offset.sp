@@ -227,5 +227,6 @@ if failed eq 0
   echo "integration_gain = $&gain_t7"
   echo "slow_steps = $&slow"
 end
+rusage all
 .endc
 .end

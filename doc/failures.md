@@ -34,6 +34,26 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Integration gain caught on the tail spike.** Taking the regeneration onset at half slope caught the tail's charge spike and gave 2.7 at ff_cold. The onset is now where the sense nodes' common mode reaches 80 % of its peak.
 
+**Floating common node.** While strobe is low the pair's common node (sources and n-well) has no defined level. It sits at 0.67 V in comp_offset, where a `.nodeset` starts it, and near 0 V in the channel, where the 1 TOhm shunts pull it down. Between the two, the nominal trip points move by 1.5 mV to 3.7 mV (10 samples at tt and ff_cold, schematic). A reset NMOS from common to vss was tried and gave -9 mV to -12 mV of systematic offset at T1 and T4 (tt and ff_cold, schematic), because the pair then turns on from cut-off and kicks the tap and the bus differently. It was not kept. The difference stays in the budget for the comparator's systematic offset, and the model takes its comparator offsets from the same kind of bench as the trip points it is compared with.
+
+## Comparator and level shifter layout
+
+**Pair drains unequal.** The first comparator layout drew the ABBA pair as one four-finger device with shared diffusion. sense_p then took both end drains (2.72 um²) and sense_n the middle one (1.52 um²), and strobe_b crossed only sense_p on its way to its riser. The extracted comparator made no decision at -5 mV overdrive in comp_decision at ss_hot and tt. The pair is now two two-finger halves in the order A-B, dummy, B-A, so each sense node has two end drains and the same neighbours, and strobe_b comes down as a tee with a riser on each side.
+
+**Pair body on the wrong net.** The schematic ties the pair's bulk to common, but the first layout put the pair in the vdd well, and LVS reported common's two bodies unmatched. The pair now sits in an n-well of its own on common with its own tie.
+
+**Latch neighbours.** The lower latch cross wire carried about 0.27 fF more to vss than the upper one. Both wires now keep 0.5 um to their vss neighbours, and the two sense nodes differ by 0.30 fF of extracted wiring instead of 0.72 fF.
+
+**Port labels.** The layout script's label helper passed `datatype` to gdstk.Label, which takes `texttype`, so `make layout` stopped at the first label.
+
+**pSD spacing in the level shifter.** The pSD areas of the pre-driver PMOS and the out PMOS were 0.21 um apart against 0.31 um (pSD.b). The output buffers moved 0.1 um.
+
+**Decision time judged on an undrawn shifter.** comp_decision drives the bank through clare_lvlup, so the decision_time row of the drawn core stayed a schematic figure while the shifter had no layout. The shifter is drawn now, and the row runs with every block of the bench extracted.
+
+**Hold state lost at ss_cold.** With the extracted comparator and the shifter still on its schematic, comp_decision at ss_cold lost the hold latch's power-up state before the strobe in one of its two runs and found no decision. With the extracted shifter the same bench held it at every corner. The bench starts from an operating point that converges only through ngspice's transient fallback, so the latch's initial state is sensitive to the shifter's start.
+
+**Wide-line spacing in the kit's deck.** The kit's DRC deck measures the wide-line spaces (M1.e, Mn.e, Mn.f, TM2.bR) with shielding, so a wide line's own edge hides its neighbour and two wide lines too close pass. A run of the kit's deck on two 0.5 um Metal1 lines 0.2 um apart over 5 um reported only the wide-to-narrow pair. layout/rules.py measures without shielding and has a test for that case.
+
 ## Whole channel
 
 **Operating point at -20 C.** At ss_cold 21 of the 24 channel runs found no operating point and ngspice fell back to a transient one, and one more failed outright ("timestep too small"). The idle tail nodes of the seven comparators sit near 0 V with leakage of order 1e-24 A at -20 C, so the matrix is nearly singular. `rshunt=1e12` in the channel and supply benches (under 4 pA a node) fixed every run.
@@ -53,5 +73,7 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **No analysis time from `rusage totaltime`.** In decks with the encoder's d_cosim instance, `rusage totaltime` printed nothing. The channel and supply benches use `rusage all`, which prints "Total analysis time (seconds)" in the log.
 
 **Saves lost after `reset`.** A `reset` in `.control` clears the save list, so the device currents of a second run were missing. Each run in ia_step names its saves again after its reset.
+
+**Mismatch parameters of a kit update.** With the newer sg13_hv mismatch parameters one ff_cold comparator sample stopped on its timestep at pbias. `reltol=1e-4` in the margin configuration fixed it, and the other samples' trip points did not change.
 
 **Scratch runs on the wrong kit.** ngspice started without `PDK=ihp-sg13g2` reads the OSDI paths of the default kit from `.spiceinit`. Scratch scripts export it.
