@@ -92,13 +92,17 @@ crossings:
 	  status=$$?; cat build/crossings/table.txt; exit $$status
 
 # largest terminal voltages of every HV device over a whole channel measurement at 3.6 V
-stress: logic
+stress: logic layout
 	@rm -rf build/stress
 	@for corner in ff_cold ss_cold; do \
-	  $(SIGNOFF) sim records/stress.toml stress --corner $$corner --at vdd=3.6 -j $(RECORD_JOBS) \
-	    --out build/stress/$$corner > build/stress.$$corner.log 2>&1 || { cat build/stress.$$corner.log; exit 1; }; \
-	  grep '^stress ' build/stress.$$corner.log; \
-	  cat build/stress/$$corner/spec/stress/$${corner}_vdd_3.6/stress_table.txt || exit 1; \
+	  for view in extracted schematic; do \
+	    flag=$$( [ $$view = schematic ] && echo --schematic ); \
+	    $(SIGNOFF) sim records/stress.toml stress --corner $$corner --at vdd=3.6 $$flag -j $(RECORD_JOBS) \
+	      --out build/stress/$$view/$$corner > build/stress.$$view.$$corner.log 2>&1 || { cat build/stress.$$view.$$corner.log; exit 1; }; \
+	    echo "== $$view"; \
+	    grep '^stress ' build/stress.$$view.$$corner.log; \
+	    cat build/stress/$$view/$$corner/spec/stress/$${corner}_vdd_3.6/stress_table.txt || exit 1; \
+	  done; \
 	done
 
 # comparator and IA offset with the kit's newer sg13_hv mismatch parameters
