@@ -54,6 +54,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Wide-line spacing in the kit's deck.** The kit's DRC deck measures the wide-line spaces (M1.e, Mn.e, Mn.f, TM2.bR) with shielding, so a wide line's own edge hides its neighbour and two wide lines too close pass. A run of the kit's deck on two 0.5 um Metal1 lines 0.2 um apart over 5 um reported only the wide-to-narrow pair. layout/rules.py measures without shielding and has a test for that case.
 
+**Integration gain at the fast, hot, low-supply crossing.** `make crossings` on the extracted comparator gave an integration gain of 3.88 at fast process, 85 C and vdd 2.7 V, against the row's 4, while the offset sigma there was 3.56 mV over 30 samples against 10 mV. The gain is about gm/ID of the pair times the latch's threshold, and both are lowest there. A pair twice as wide (16 um, four fingers a device) raised the gain to 5.7 to 6.0 on the schematic, but moved the nominal trip point at T4 by 9 mV in comp_offset, whose merged stand-ins for the rest of the bank keep the present width, so that figure does not yet stand. The wider pair also needs a new layout. The case is listed on signoff/pending.
+
 ## Whole channel
 
 **Operating point at -20 C.** At ss_cold 21 of the 24 channel runs found no operating point and ngspice fell back to a transient one, and one more failed outright ("timestep too small"). The idle tail nodes of the seven comparators sit near 0 V with leakage of order 1e-24 A at -20 C, so the matrix is nearly singular. `rshunt=1e12` in the channel and supply benches (under 4 pA a node) fixed every run.
@@ -69,6 +71,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **Unknowns hidden by d_cosim.** Through the bridges an encoder with no reset still reads 0 V, not an undefined level. Reset unknowns are therefore checked in Icarus, not in the channel bench.
 
 ## Benches and tools
+
+**Channel over its CPU ceiling.** With the extracted comparator the channel bench took 18.7 s to 20.5 s of analysis at tt against its 20 s ceiling, most of it in model evaluation at 3,371 time points, two thirds of them forced by the 5 ns step. A 50 ns largest step lets the settling phase take longer steps and brought it to 8.7 s to 11.8 s with amp_v unchanged to 0.01 mV. The same change to the supply bench stopped on its timestep during the supply ramp, so that bench keeps its 10 ns step (46 s at tt against 60 s).
 
 **No analysis time from `rusage totaltime`.** In decks with the encoder's d_cosim instance, `rusage totaltime` printed nothing. The channel and supply benches use `rusage all`, which prints "Total analysis time (seconds)" in the log.
 
