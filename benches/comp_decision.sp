@@ -102,10 +102,13 @@ while k lt 2
   let const.kept = (before gt half_vdd_d) eq initial
 
   * strobe at the shifter's input to t4, both at vdd_d/2
-  if vin gt 0
-    meas tran decided when v(t4)=half_vdd_d rise=1 from=$&edge > /dev/null
-  else
-    meas tran decided when v(t4)=half_vdd_d fall=1 from=$&edge > /dev/null
+  * A latch that lost its power-up state has no edge to time, and hold_errors counts it.
+  if kept ne 0
+    if vin gt 0
+      meas tran decided when v(t4)=half_vdd_d rise=1 from=$&edge > /dev/null
+    else
+      meas tran decided when v(t4)=half_vdd_d fall=1 from=$&edge > /dev/null
+    end
   end
 
   * held decision, 100 ns after strobe has fallen

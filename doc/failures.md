@@ -50,6 +50,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Decision time judged on an undrawn shifter.** comp_decision drives the bank through clare_lvlup, so the decision_time row of the drawn core stayed a schematic figure while the shifter had no layout. The shifter is drawn now, and the row runs with every block of the bench extracted.
 
+**Latch fault that no longer reached the simulation.** Once clare_comp was simulated from its extracted layout, the NAND-latch fault still patched only the schematic. LVS stopped matching, the extracted netlist lost its net names, and comp_decision's `.ic` on the latch failed, which is a crash and not a catch. The patch now puts the same slip into the layout script too (NMOS in series and PMOS in parallel in each latch half), so the faulted cell passes DRC and LVS and is simulated. comp_decision then found no edge to time on a latch that had already lost its state, which voided the run. It now times the decision only where the power-up state held, and hold_errors reports the loss (2 at tt with the fault, 0 without).
+
 **Hold state lost at ss_cold.** With the extracted comparator and the shifter still on its schematic, comp_decision at ss_cold lost the hold latch's power-up state before the strobe in one of its two runs and found no decision. With the extracted shifter the same bench held it at every corner. The bench starts from an operating point that converges only through ngspice's transient fallback, so the latch's initial state is sensitive to the shifter's start.
 
 **Wide-line spacing in the kit's deck.** The kit's DRC deck measures the wide-line spaces (M1.e, Mn.e, Mn.f, TM2.bR) with shielding, so a wide line's own edge hides its neighbour and two wide lines too close pass. A run of the kit's deck on two 0.5 um Metal1 lines 0.2 um apart over 5 um reported only the wide-to-narrow pair. layout/rules.py measures without shielding and has a test for that case.
