@@ -3,7 +3,8 @@ CLARE design review
 
 The plan was read by reviewers who had only the requirements and the plan. They worked concrete
 cases through it by hand and reported the faults they could show. A second reading of the plan
-and the specification added the cases C1 to C4. Each row gives the failing case, its severity,
+and the specification added the cases C1 to C4, and a review of the design as landed added
+R10 to R14. Each row gives the failing case, its severity,
 the fix that went into the design (or the reason for none) and the run that covers it. Rows
 whose run is not built yet say so and stand on signoff/pending.
 
@@ -24,8 +25,8 @@ whose run is not built yet say so and stand on signoff/pending.
      - NOR SR latch, which holds on 0/0. The ports table gives the strobe width and the
        capture window.
      - comp_decision reads t 100 ns after strobe falls at +5 mV and -5 mV and prints
-       hold_errors (row decision_hold). The planted fault nand_sr_latch swaps the latch and
-       must fail that row. The channel bench captures after strobe has fallen (function_tt).
+       hold_errors (row decision_hold). The planted fault nand_sr_latch swaps the latch in the
+       schematic and in the layout and must fail that row. The channel bench captures after strobe has fallen (function_tt).
    * - R2
      - The shunt drains sit at X, about 1.4 V above the copies under their cascodes. Output
        conductance takes 3 % to 6 % off the copies, the gain falls towards 7.5 and CMRR is
@@ -49,9 +50,10 @@ whose run is not built yet say so and stand on signoff/pending.
      - serious, partly fixed
      - The specification requires 3.6 V, so the excess stays. Rail-to-rail devices use
        L = 0.6 um (NMOS) and 0.5 um (PMOS) or longer.
-     - ``make stress`` is not built yet. It will print the largest gate and drain voltage of
-       every HV device at ff_cold and at slow, -20 C, 3.6 V, and the datasheet will state the
-       excess. Listed on signoff/pending.
+     - ``make stress`` prints the largest \|VGS\|, \|VGD\| and \|VDS\| of every HV device over a
+       whole channel measurement at ff_cold and at slow, -20 C, 3.6 V. 188 of 271 devices
+       exceed 3.3 V, up to 4.06 V, every one of them in the comparators and the level
+       shifters. The datasheet lists each.
    * - R5
      - At slow process, -20 C, vdd = 3.6 V and vdd_d = 1.08 V the level shifter's pull-down
        has about 0.25 V of overdrive against a PMOS with 2.8 V, a crossing that no corner
@@ -59,7 +61,8 @@ whose run is not built yet say so and stand on signoff/pending.
      - serious
      - The shifter is sized at that crossing with current-limited pull-ups.
      - The lvlup bench runs at ss_cold with vdd raised to 3.6 V (row lvlup_crossing) from both
-       power-up states.
+       power-up states. ``make crossings`` runs it with the other blocks' shortest benches at
+       the crossings of the ranges (datasheet, Crossings).
    * - R6
      - About 280 runs at the plan's first run times take 88 minutes on 2 cores, and a
        free-running 50 MHz clock through d_cosim costs minutes a run.
@@ -114,11 +117,54 @@ whose run is not built yet say so and stand on signoff/pending.
      - serious
      - The drawn comparator bank and ladder will get a configuration of kind analog with DRC,
        LVS and extraction, which judges latch offset and decision time.
-     - Not built yet. The layout and its configuration are on signoff/pending. Until they
-       pass, both rows are figures of the schematic only, and the README says so.
+     - signoff/clare_core.toml (kind analog) holds the drawn comparator, ladder and level
+       shifter to zero DRC errors, an LVS match and decision_time on the extracted bench, and
+       clare.toml simulates their extracted netlists in every row.
    * - C4
      - With the settled value taken at 10 us, settle_us can never exceed 10 us, and a 3.2 us
        time constant passes while missing the requirement.
      - serious
      - ia_step runs to the end of phase one and takes the final value at 21 us.
      - ia_step (row ia_settling).
+   * - R10
+     - The model row compared only test-mode trip points, which bypass the amplifier. With
+       one RG unit left out (gain 7.0) comparator 7 trips at 114 kOhm while the atest search
+       still finds 0.400 V.
+     - serious
+     - The model bench finds the trip points of all seven comparators in both modes, and the
+       model prints its trip points against the ideal code boundaries, which a planted
+       circuit fault must move.
+     - The model bench (rows model_trip_agreement and the model's boundary row) and its
+       planted fault, not built yet (listed on signoff/pending).
+   * - R11
+     - A bus trunk beside the strobe trunk couples about 12 fF, which moved every trip point
+       by 12.7 mV at tt in comp_offset.
+     - serious
+     - The floorplan shields the bus trunk with vss on both sides and runs strobe and
+       strobe_b as a pair at the far side of the comparator. The floorplan's extracted
+       capacitances replace the estimates in clare_channel.sp.
+     - ``make coupling`` (bus to strobe and strobe_b under 0.02 fF) and ``make
+       coupling_shift``: trip points of comparators 1 and 7 equal with and without the
+       capacitors between nets, at the 0.1 mV resolution of the search.
+   * - R12
+     - With atest left at 0.3 V and test_en falling 1 us before the strobe, the bus has not
+       recovered and 47.5 kOhm reads code 4.
+     - minor
+     - The ports table requires test_en low for 3 us at least before the strobe edge.
+     - channel at 47.5 kOhm with atest at 0.3 V and test_en falling as phase one starts
+       (row test_recovery), code 3 at every corner.
+   * - R13
+     - The model bench cannot fit its CPU ceiling if it reruns mismatch.
+     - minor
+     - The model bench takes only nominal parameters. The sigma parameters and the long
+       records come from ``make records``.
+     - The model bench's analysis time at ss_cold, and ``make records``, not built yet
+       (listed on signoff/pending).
+   * - R14
+     - The installed kit's MOS mismatch parameters are older than the kit's current ones.
+     - minor (margin)
+     - The offsets are run once with the newer parameters set over the installed ones, and
+       the datasheet states the margin.
+     - ``make kit_margin`` at tt and ff_cold: comparator 5.4 mV to 5.6 mV sigma against 10 mV,
+       amplifier output offset 22.4 mV sigma against its 20 mV budget (datasheet, Margin
+       against a kit update).

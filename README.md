@@ -17,42 +17,53 @@ The design, its ports and its budgets are described in doc/datasheet.md. The rev
 
 ## Results
 
-Every figure comes from `signoff run signoff/clare.toml` (run `clare-ci-1`, the `.ci/run` of commit b7ef06c in a fresh clone on 2026-12-23, 8 cores) on schematic transistors with estimated wire loads. No block is drawn yet, so nothing is extracted, and the rows that the specification wants from the extracted layout (latch offset, decision time) are schematic figures until then.
+Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_core.toml in run `clare-ci-2`, the `.ci/run` described below. The comparator, the ladder and the level shifter are drawn and extracted, and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads.
 
 | figure | specification limit | result | corner | view | run |
 |---|---|---|---|---|---|
-| code at the 8 code centres, nominal devices | exact | exact | tt | schematic | clare-ci-1 |
-| code at the 8 code centres, nominal devices | exact | exact | every corner | schematic | clare-ci-1 |
-| code in 10 fixed-seed mismatch samples | within one code | exact | tt | schematic | clare-ci-1 |
-| latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 4.37 mV | ff_cold | schematic | clare-ci-1 |
-| decision time at 5 mV overdrive | 20 ns | 7.60 ns | ss_hot | schematic | clare-ci-1 |
-| amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-1 |
-| amplifier settling to 0.25 LSB | 10 us | 2.64 us | ss_hot | schematic | clare-ci-1 |
-| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-1 |
-| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic | clare-ci-1 |
-| supply current | 120 uA | 34.4 uA | tt, 3.3 V | schematic | clare-ci-1 |
+| DRC errors, clare_comp, clare_ladder, clare_lvlup | 0 | 0 | | extracted | clare-ci-2 |
+| LVS | match | match | | extracted | clare-ci-2 |
+| code at the 8 code centres, nominal devices | exact | exact | tt | comparator, ladder, shifters extracted | clare-ci-2 |
+| code at the 8 code centres, nominal devices | exact | exact | every corner | comparator, ladder, shifters extracted | clare-ci-2 |
+| code in 10 fixed-seed mismatch samples | within one code | exact | tt | comparator, ladder, shifters extracted | clare-ci-2 |
+| latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 3.53 mV | ff_cold | extracted | clare-ci-2 |
+| decision time at 5 mV overdrive | 20 ns | 7.75 ns | ss_hot | extracted | clare-ci-2 |
+| ladder tap error (project row) | 7 mV | 2.23 mV | ff_cold | extracted | clare-ci-2 |
+| amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-2 |
+| amplifier settling to 0.25 LSB | 10 us | 2.64 us | ss_hot | schematic | clare-ci-2 |
+| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-2 |
+| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic | clare-ci-2 |
+| amplifier output offset sigma (project row) | 20 mV | 17.1 mV | ss_cold | schematic | clare-ci-2 |
+| supply current | 120 uA | 34.4 uA | tt, 3.3 V | comparator, ladder, shifters extracted | clare-ci-2 |
 | model trip points against transistors | 12 mV | not built | | model | |
 | encoder testbench, reset test, flow and slack | | not built | | | |
 
-Rows that are not met or not built yet are listed in signoff/pending, which `make check` prints.
+Rows that are not met or not built yet are listed in signoff/pending, which `make check` prints. The crossings, device stress, floorplan coupling and kit-update margin are records outside CI, in the datasheet with the commit that made them.
 
 ## Use
 
-    make demo     # the whole channel at tt, the code for each of the eight tissue resistances
-    make check    # builds from source, runs the unit tests, then signoff run on each configuration
+    make demo            # the whole channel at tt, the code for each of the eight tissue resistances
+    make check           # builds from source, runs the unit tests and the kit-rule script, then signoff run on each configuration
+    make layout          # the drawn cells, build/layout/*.gds
+    make layout_plots    # doc/plots/*.png of the drawn cells
+    make crossings       # records outside CI: each block's shortest bench at the crossings of the ranges
+    make stress          # records outside CI: largest gate and drain voltages of every HV device at 3.6 V
+    make kit_margin      # records outside CI: offsets with the kit's newer mismatch parameters
+    make coupling        # records outside CI: the floorplan extracted with coupling
+    make coupling_shift  # records outside CI: trip points of comparators 1 and 7 with and without it
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
-
-The CI run clare-ci-1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 395 s, of which `signoff run` took about 370 s for 29 rows and the planted fault. One channel run at tt (47.5 kOhm) reports 11.5 s of ngspice analysis time in its log, against a ceiling of 15 s.
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys, KLayout, Magic and the IHP SG13G2 kit under PDK_ROOT. gdstk, klayout and matplotlib come from PyPI into build/venv, which the build makes from requirements.txt. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and clare_channel.sp, which connects them |
+| layout/ | the gdstk script that draws the comparator, ladder, level shifter and floorplan, the kit-rule script, the coupling extraction and the plot script |
+| records/ | configurations and scripts of the records outside CI |
 | benches/ | ngspice decks, one a bench, and the channel's code check |
 | logic/ | the encoder in SystemVerilog and the build of its Icarus image |
 | sizing/ | gm/ID and delay tables of the sg13_hv devices, with their generators |
-| signoff/ | clare.toml, the copy of the locked limits, and pending |
-| doc/ | datasheet, design review, failures |
+| signoff/ | clare.toml (whole channel), clare_core.toml (the drawn cells), the copies of the locked limits, and pending |
+| doc/ | datasheet, design review, failures, and the layout plots made by make layout_plots |
 | tests/ | unit tests, planted faults |
