@@ -17,7 +17,7 @@ The design, its ports and its budgets are described in doc/datasheet.md. The rev
 
 ## Results
 
-Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_core.toml in run `clare-ci-2`, the `.ci/run` described below. The comparator, the ladder and the level shifter are drawn and extracted, and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads.
+Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_core.toml in run `clare-ci-2`, the `.ci/run` of commit a95c10b in a fresh clone with an empty HOME on 2026-12-24 (8 cores). clare_core.toml ends SIGNOFF PASS and clare.toml SIGNOFF OPEN, with every open row on signoff/pending. The comparator, the ladder and the level shifter are drawn and extracted, and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads.
 
 | figure | specification limit | result | corner | view | run |
 |---|---|---|---|---|---|
@@ -53,6 +53,8 @@ Rows that are not met or not built yet are listed in signoff/pending, which `mak
     make coupling_shift  # records outside CI: trip points of comparators 1 and 7 with and without it
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys, KLayout, Magic and the IHP SG13G2 kit under PDK_ROOT. gdstk, klayout and matplotlib come from PyPI into build/venv, which the build makes from requirements.txt. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
+
+The CI run clare-ci-2 took 444 s, of which `signoff run` on clare.toml took 377 s for its rows. With the extracted comparator, one channel run at tt (47.5 kOhm) reports 13.4 s of ngspice analysis time in its log against a ceiling of 20 s, and one comp_offset run at tt 4.7 s of elapsed time against 10 s.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-2, the `.ci/run` described in the README.
+The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-2, the `.ci/run` of commit a95c10b described in the README.
 
 ## Codes
 
