@@ -70,7 +70,7 @@ check: all test rules
 clean:
 	rm -rf build
 
-# Records outside CI, each run on the schematic with the project's benches
+# Records outside CI, run on the configurations in records/ with the project's benches
 
 RECORD_JOBS ?= 2
 CROSSINGS := slow_cold_3v6 fast_hot_2v7 ss_hot_rc_bcs ss_cold_rc_bcs ff_cold_rc_wcs

@@ -58,11 +58,11 @@ The supply figure leaves out the encoder, which d_cosim runs without drawing cur
 
 ## Design notes
 
-**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V, which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2 um, l = 2 um), to the comparator tails.
+**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V (a sizing run outside CI), which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2 um, l = 2 um), to the comparator tails.
 
 **Ladder.** Thirty 10 kOhm rhigh units draw 4 uA from vref. The taps carry 0.43 pF each, a seventh of the bus capacitance, so that one comparator's kickback on its tap matches the kickback of seven on the bus. vref loading through its 500 Ohm moves the taps by up to 2.2 mV.
 
-**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 10 uA current source in series with the strobe switch, near gm/ID 11.5. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. The integration gain is 4.7 to 6.5, below the 8 first estimated, and the offset still meets the stretch target.
+**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 10 uA current source in series with the strobe switch, near gm/ID 11.5. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.11 to 5.18 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
 
 **Test mux.** Two transmission gates select amp or atest, and C_bus (2.9 pF of MIM) sits on the comparator side, so the bus sees the same capacitance in both modes.
 
