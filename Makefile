@@ -26,6 +26,12 @@ sizing:
 logic:
 	$(MAKE) -C logic
 
+# encoder placed and routed by the stock OpenROAD flow, with its timing and supply current
+.PHONY: flow
+flow:
+	$(PYTHON) -m unittest discover -s flow -p 'test_*.py'
+	flow/run_flow.sh build/flow
+
 # drawn core, build/layout/*.gds
 DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
 
