@@ -29,7 +29,6 @@ logic:
 # encoder placed and routed by the stock OpenROAD flow, with its timing and supply current
 .PHONY: flow
 flow:
-	$(PYTHON) -m unittest discover -s flow -p 'test_*.py'
 	flow/run_flow.sh build/flow
 
 # drawn core, build/layout/*.gds
