@@ -6,6 +6,8 @@ Run by signoff as a command bench. Every simulation goes through $SIGNOFF_HEADER
 $SIGNOFF_NETLIST, in $SIGNOFF_DIR, one ngspice at a time.
 """
 
+import dataclasses
+import json
 import os
 import re
 import resource
@@ -277,6 +279,15 @@ def main():
     print(f"trip_err_normal_mv = {max(normal_distance) * 1e3:.2f}")
     print(f"trip_err_mv = {worst * 1e3:.2f}")
     print(f"boundary_err_mv = {channel.boundary_error_v() * 1e3:.2f}")
+
+    # for make records, which reads this run's parameters and trip points
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "blocks": dataclasses.asdict(blocks),
+        "model": model,
+        "transistor": found,
+    }
+    (workdir / "model_run.json").write_text(json.dumps(record, indent=1) + "\n")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
