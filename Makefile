@@ -132,3 +132,33 @@ coupling_shift: logic layout
 	    --out build/coupling_shift/$$bench > build/coupling_shift/$$bench.log 2>&1 || { cat build/coupling_shift/$$bench.log; exit 1; }; \
 	done
 	@$(PYTHON) records/coupling_shift.py build/coupling_shift/trip_coupled.log build/coupling_shift/trip_uncoupled.log
+
+# Offset samples and sigmas for the model at every corner, and decision time against overdrive at ss_hot.
+# A missed row is a result here. sigmas.py and decision.py fail on a run that failed or a sample that is missing.
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+RECORD_SAMPLES := 30
+
+.PHONY: records plots
+
+records: layout
+	@rm -rf build/records && mkdir -p build/records/offsets build/records/decision
+	@$(PYTHON) records/record_file.py > build/records/run.toml
+	@for corner in $(RECORD_CORNERS); do \
+	  echo "== comp_offset and ia_offset at $$corner"; \
+	  $(SIGNOFF) sim signoff/clare.toml comp_offset ia_offset --corner $$corner --samples $(RECORD_SAMPLES) -j $(RECORD_JOBS) \
+	    --out build/records/offsets/$$corner > build/records/offsets/$$corner.log 2>&1 \
+	    || echo "signoff sim ended with status $$? at $$corner"; \
+	done
+	@echo "== decision_overdrive at ss_hot"
+	@$(SIGNOFF) sim records/decision.toml decision_overdrive --corner ss_hot -j $(RECORD_JOBS) \
+	  --out build/records/decision/ss_hot > build/records/decision/ss_hot.log 2>&1 \
+	  || echo "signoff sim ended with status $$? at ss_hot"
+	@$(PYTHON) records/sigmas.py --run build/records/run.toml --folder build/records/offsets --samples $(RECORD_SAMPLES) \
+	  --toml records/sigmas.toml --csv records/offset_samples.csv
+	@$(PYTHON) records/decision.py --run build/records/run.toml --folder build/records/decision --corner ss_hot \
+	  --csv records/decision_overdrive.csv
+
+# doc/plots/*.png from the committed record files alone
+plots: venv
+	@mkdir -p doc/plots
+	$(VENV_PYTHON) records/plots.py --records records --out doc/plots

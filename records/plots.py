@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Datasheet figures drawn from the committed record files."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import decision  # noqa: E402
+import record_file  # noqa: E402
+import sigmas  # noqa: E402
+
+SIZE_INCHES = (6, 4)
+DPI = 100
+MAXIMUM_BYTES = 100_000
+TAPS = (("vos_t1_mv", "T1, 1.12 V"), ("vos_t4_mv", "T4, 0.76 V"), ("vos_t7_mv", "T7, 0.40 V"))
+
+
+def footnote(figure, run, text):
+    figure.text(0.01, 0.01, f"Run {run}. {text}", fontsize=7, color="0.35", ha="left", va="bottom")
+
+
+# offset samples
+
+def read_offsets(path):
+    """Comparator offsets by corner, from offset_samples.csv."""
+    run, rows = record_file.read_table(path, sigmas.COLUMNS)
+    offsets = {}
+    for number, row in enumerate(rows, 1):
+        corner = row["corner"]
+        if not corner:
+            raise ValueError(f"{path}: row {number} has no corner")
+        values = offsets.setdefault(corner, {column: [] for column, _ in TAPS})
+        for column, _ in TAPS:
+            values[column].append(record_file.number(row[column], f"{path}: row {number} {column}"))
+    missing = [corner for corner in sigmas.CORNERS if corner not in offsets]
+    if missing:
+        raise ValueError(f"{path}: no samples at {', '.join(missing)}")
+    for corner, values in offsets.items():
+        if len(values[TAPS[0][0]]) < sigmas.MINIMUM_SAMPLES:
+            raise ValueError(f"{path}: {len(values[TAPS[0][0]])} samples at {corner}, at least {sigmas.MINIMUM_SAMPLES} are needed")
+    return run, offsets
+
+
+def offset_histograms(records):
+    run, offsets = read_offsets(Path(records) / "offset_samples.csv")
+    samples = {len(values[TAPS[0][0]]) for values in offsets.values()}
+    figure, axes = plt.subplots(1, len(TAPS), figsize=SIZE_INCHES, dpi=DPI, sharey=True)
+
+    for axis, (column, label) in zip(axes, TAPS):
+        every = [value for values in offsets.values() for value in values[column]]
+        low, high = min(every), max(every)
+        step = (high - low) / 12 or 1.0
+        bins = [low + index * step for index in range(13)]
+        for corner, values in offsets.items():
+            axis.hist(values[column], bins=bins, histtype="step", linewidth=1.2, label=corner)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("offset (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("samples", fontsize=8)
+    axes[0].legend(fontsize=7, frameon=False)
+
+    count = "/".join(str(value) for value in sorted(samples))
+    figure.suptitle(f"Comparator offset without trim, {count} mismatch samples a corner", fontsize=10)
+    footnote(figure, run, "Comparator from its extracted layout, each trip point searched to 0.1 mV.")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    return figure
+
+
+# decision time
+
+def read_decisions(path):
+    """(overdrive, time or None) of one corner, from decision_overdrive.csv."""
+    run, rows = record_file.read_table(path, decision.COLUMNS)
+    corners = {row["corner"] for row in rows}
+    if len(corners) != 1:
+        raise ValueError(f"{path}: one corner expected, found {sorted(corners)}")
+    decisions = []
+    for number, row in enumerate(rows, 1):
+        overdrive = record_file.number(row["overdrive_mv"], f"{path}: row {number} overdrive_mv")
+        if row["outcome"] == "right":
+            time = record_file.number(row["t_decide_ns"], f"{path}: row {number} t_decide_ns")
+        elif row["outcome"] == "wrong" and row["t_decide_ns"] == "":
+            time = None
+        else:
+            raise ValueError(f"{path}: row {number} has outcome {row['outcome']!r} and time {row['t_decide_ns']!r}")
+        decisions.append((overdrive, time))
+    return run, corners.pop(), decisions
+
+
+def decision_overdrive(records):
+    run, corner, decisions = read_decisions(Path(records) / "decision_overdrive.csv")
+    figure, axis = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+
+    for sign, label, marker in ((1, "bus below tap, t4 rises", "o"), (-1, "bus above tap, t4 falls", "s")):
+        points = sorted((abs(overdrive), time) for overdrive, time in decisions if overdrive * sign > 0 and time is not None)
+        axis.plot([point[0] for point in points], [point[1] for point in points], marker=marker, markersize=4, label=label)
+    axis.set_xscale("log")
+    axis.set_xlabel("overdrive, |tap - bus| (mV)", fontsize=8)
+    axis.set_ylabel("strobe pin to t4 (ns)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, frameon=False)
+
+    axis.set_title(f"Decision time of comparator 4 at T4 against overdrive, {corner}", fontsize=10)
+    wrong = [f"{overdrive:g} mV" for overdrive, time in decisions if time is None]
+    text = "Bank from its extracted layout, nominal devices."
+    if wrong:
+        text += f" Decided against the overdrive at {', '.join(wrong)}, not timed."
+    footnote(figure, run, text)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return figure
+
+
+PLOTS = {
+    "offset_histograms": offset_histograms,
+    "decision_overdrive": decision_overdrive,
+}
+
+
+def draw(name, records, out):
+    figure = PLOTS[name](records)
+    path = Path(out) / f"{name}.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    size = path.stat().st_size
+    if size > MAXIMUM_BYTES:
+        raise ValueError(f"{path}: {size} bytes, more than {MAXIMUM_BYTES}")
+    return path
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--records", default="records", help="folder of the committed record files")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("names", nargs="*", help=f"default: every plot ({', '.join(sorted(PLOTS))})")
+    options = parser.parse_args(arguments)
+    unknown = [name for name in options.names if name not in PLOTS]
+    if unknown:
+        raise ValueError(f"no plot {', '.join(unknown)}")
+    for name in options.names or sorted(PLOTS):
+        print(f"wrote {draw(name, options.records, options.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (OSError, ValueError) as problem:
+        sys.exit(f"plots: {problem}")
