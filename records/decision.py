@@ -85,7 +85,8 @@ def main(arguments):
 
     head = record_file.header(run, COMMAND, [
         f"signoff sim records/decision.toml {BENCH} --corner {options.corner}, nominal devices.",
-        "The bank of seven comparators is simulated from the extracted layout, comparator 4 at T4 (0.76 V).",
+        "The seven comparators and the level shifter are simulated from their extracted layouts.",
+        "Comparator 4 decides at T4 (0.76 V).",
         "Overdrive is tap minus bus. t_decide_ns runs from the strobe pin to t4, both at vdd_d/2.",
         "A wrong outcome is a decision against the overdrive's sign, which leaves no edge to time.",
     ])

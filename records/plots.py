@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -21,7 +22,10 @@ TAPS = (("vos_t1_mv", "T1, 1.12 V"), ("vos_t4_mv", "T4, 0.76 V"), ("vos_t7_mv", 
 
 
 def footnote(figure, run, text):
-    figure.text(0.01, 0.01, f"Run {run}. {text}", fontsize=7, color="0.35", ha="left", va="bottom")
+    """Source line under the axes, and the share of the height that it takes."""
+    lines = textwrap.wrap(f"Run {run}. {text}", 110)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.35", ha="left", va="bottom")
+    return 0.02 + 0.03 * len(lines)
 
 
 # offset samples
@@ -62,12 +66,13 @@ def offset_histograms(records):
         axis.set_xlabel("offset (mV)", fontsize=8)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("samples", fontsize=8)
-    axes[0].legend(fontsize=7, frameon=False)
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, 0.91), ncol=len(labels), fontsize=7, frameon=False)
 
     count = "/".join(str(value) for value in sorted(samples))
     figure.suptitle(f"Comparator offset without trim, {count} mismatch samples a corner", fontsize=10)
-    footnote(figure, run, "Comparator from its extracted layout, each trip point searched to 0.1 mV.")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    bottom = footnote(figure, run, "Comparator from its extracted layout, each trip point searched to 0.1 mV.")
+    figure.tight_layout(rect=(0, bottom, 1, 0.9))
     return figure
 
 
@@ -108,11 +113,11 @@ def decision_overdrive(records):
 
     axis.set_title(f"Decision time of comparator 4 at T4 against overdrive, {corner}", fontsize=10)
     wrong = [f"{overdrive:g} mV" for overdrive, time in decisions if time is None]
-    text = "Bank from its extracted layout, nominal devices."
+    text = "Comparators and level shifter from their extracted layouts, nominal devices."
     if wrong:
         text += f" Decided against the overdrive at {', '.join(wrong)}, not timed."
-    footnote(figure, run, text)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    bottom = footnote(figure, run, text)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     return figure
 
 

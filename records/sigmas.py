@@ -117,7 +117,9 @@ def summary(samples):
     """Means and sigmas of one corner, under the record's key names."""
     values = {"samples": len(samples)}
     for sigma_key, mean_key, figure in SUMMARY:
-        values[mean_key], values[sigma_key] = mean_and_sigma([sample[figure] for sample in samples])
+        mean, sigma = mean_and_sigma([sample[figure] for sample in samples])
+        values[sigma_key] = sigma
+        values[mean_key] = mean
     return values
 
 
@@ -125,7 +127,8 @@ def notes(samples_wanted):
     return [
         f"{samples_wanted} fixed-seed mismatch samples at each corner, from",
         f"signoff sim signoff/clare.toml comp_offset ia_offset --corner CORNER --samples {samples_wanted}.",
-        "The comparator is simulated from its extracted layout, the amplifier from its schematic.",
+        "The comparator under test is simulated from its extracted layout, the rest of its bank as two",
+        "merged groups in the deck, and the amplifier from its schematic.",
         "Sigma is the sample standard deviation (n - 1). Offsets are in mV.",
     ]
 
