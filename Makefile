@@ -138,14 +138,15 @@ coupling_shift: logic layout
 	done
 	@$(PYTHON) records/coupling_shift.py build/coupling_shift/trip_coupled.log build/coupling_shift/trip_uncoupled.log
 
-# Offset samples and sigmas for the model at every corner, and decision time against overdrive at ss_hot.
-# A missed row is a result here. sigmas.py and decision.py fail on a run that failed or a sample that is missing.
+# Offset samples and sigmas for the model at every corner, decision time against overdrive at ss_hot,
+# the model bench at every corner, the channel at the code centres, and the model's own records.
+# A missed row is a result here. The scripts fail on a run that failed or a value that is missing.
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 RECORD_SAMPLES := 30
 
 .PHONY: records plots
 
-records: layout
+records: layout logic
 	@rm -rf build/records && mkdir -p build/records/offsets build/records/decision
 	@$(PYTHON) records/record_file.py > build/records/run.toml
 	@for corner in $(RECORD_CORNERS); do \
@@ -162,6 +163,18 @@ records: layout
 	  --toml records/sigmas.toml --csv records/offset_samples.csv
 	@$(PYTHON) records/decision.py --run build/records/run.toml --folder build/records/decision --corner ss_hot \
 	  --csv records/decision_overdrive.csv
+	@mkdir -p build/records/model
+	@for corner in $(RECORD_CORNERS); do \
+	  echo "== model at $$corner"; \
+	  $(SIGNOFF) sim signoff/clare.toml model --corner $$corner -j 1 \
+	    --out build/records/model/$$corner > build/records/model/$$corner.log 2>&1 \
+	    || echo "signoff sim ended with status $$? at $$corner"; \
+	done
+	@echo "== channel at tt"
+	@$(SIGNOFF) sim signoff/clare.toml channel --corner tt --samples 0 --at vref_v=1.2 -j $(RECORD_JOBS) \
+	  --out build/records/channel > build/records/channel.log 2>&1 || echo "signoff sim ended with status $$? at tt"
+	@$(PYTHON) records/model_records.py --run build/records/run.toml --channel build/records/channel.log \
+	  --models $(foreach corner,$(RECORD_CORNERS),build/records/model/$(corner)/spec/model/$(corner)/model_run.json)
 
 # doc/plots/*.png from the committed record files alone
 plots: venv

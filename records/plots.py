@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import decision  # noqa: E402
+import model_records  # noqa: E402
 import record_file  # noqa: E402
 import sigmas  # noqa: E402
 
@@ -121,9 +122,103 @@ def decision_overdrive(records):
     return figure
 
 
+# model against tissue resistance
+
+def amp_tissue(records):
+    run, channels, trips = model_records.load_channels(records)
+    amp_run, points = record_file.read_table(Path(records) / "channel_amp.csv", model_records.AMP_COLUMNS)
+    channel = channels["tt"]
+    figure, axis = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+
+    tissue = [step * 500.0 for step in range(301)]
+    axis.plot([t / 1e3 for t in tissue], [channel.amp_for_tissue(t) for t in tissue], linewidth=1.2,
+              label="model, amp at the strobe")
+    for k in range(7):
+        axis.axhline(channel.tap(k), color="0.6", linewidth=0.6, linestyle="--")
+        axis.text(151, channel.tap(k), f"T{k + 1}", fontsize=6, va="center")
+    crossings = [(record_file.number(t["trip_tissue_transistor_kohm"], "trip"), channel.tap(int(t["comparator"]) - 1))
+                 for t in trips if t["corner"] == "tt"]
+    axis.plot([c[0] for c in crossings], [c[1] for c in crossings], "x", markersize=6, color="C3",
+              label="transistors, trip points (model bench)")
+    axis.plot([record_file.number(p["tissue_ohm"], "tissue") / 1e3 for p in points],
+              [record_file.number(p["amp_v"], "amp") for p in points], "o", markersize=4, color="C2",
+              label="transistors, channel at the code centres")
+    axis.set_xlim(0, 155)
+    axis.set_xlabel("tissue resistance (kOhm)", fontsize=8)
+    axis.set_ylabel("amplifier output (V)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, frameon=False, loc="upper right")
+    axis.set_title("Amplifier output against tissue resistance with the taps, tt", fontsize=10)
+    runs = run if amp_run == run else f"{run} and {amp_run}"
+    bottom = footnote(figure, runs, "Comparators, ladder and level shifters from their extracted layouts, "
+                      "amplifier and mux from their schematics. The line is the model.")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    return figure
+
+
+def wrong_code(records):
+    run, rows = record_file.read_table(Path(records) / "model_curves.csv", model_records.CURVE_COLUMNS)
+    figure, axis = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+    tissue = [record_file.number(row["tissue_ohm"], "tissue") / 1e3 for row in rows]
+    floor = 1e-12
+    for corner in model_records.CORNERS:
+        chance = [max(floor, record_file.number(row[f"p_wrong_{corner}"], "p_wrong")) for row in rows]
+        axis.plot(tissue, chance, linewidth=0.9, label=corner)
+    axis.set_yscale("log")
+    axis.set_ylim(floor, 2)
+    axis.set_xlabel("tissue resistance (kOhm)", fontsize=8)
+    axis.set_ylabel("chance of a wrong decision", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=7, frameon=False, ncol=4, loc="lower center")
+    axis.set_title("Chance of a wrong code against tissue resistance, from the model", fontsize=10)
+    bottom = footnote(figure, run, "From the model with the model bench's nominal parameters and the mismatch "
+                      f"records' sigmas; values under {floor:g} are drawn at {floor:g}.")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    return figure
+
+
+def trip_points(records):
+    run, trips = record_file.read_table(Path(records) / "model_trips.csv", model_records.TRIP_COLUMNS)
+    _, channels, _ = model_records.load_channels(records)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE_INCHES, dpi=DPI, sharey=True)
+    for axis, mode in zip(axes, ("test", "normal")):
+        for index, corner in enumerate(model_records.CORNERS):
+            mine = sorted((t for t in trips if t["corner"] == corner), key=lambda t: int(t["comparator"]))
+            gain = channels[corner].b.ia_gain
+            if mode == "test":
+                distance = [(record_file.number(t["trip_test_model_v"], "model")
+                             - record_file.number(t["trip_test_transistor_v"], "transistor")) * 1e3 for t in mine]
+            else:
+                distance = [gain * (record_file.number(t["trip_normal_model_mv"], "model")
+                                    - record_file.number(t["trip_normal_transistor_mv"], "transistor")) for t in mine]
+            axis.plot([int(t["comparator"]) + 0.08 * (index - 1.5) for t in mine], distance, "o", markersize=3,
+                      label=corner)
+        for limit in (-12, 12):
+            axis.axhline(limit, color="C3", linewidth=0.8)
+        axis.axhline(0, color="0.5", linewidth=0.5)
+        axis.set_xticks(range(1, 8))
+        axis.set_xlabel("comparator", fontsize=8)
+        axis.set_title("through atest (test mode)" if mode == "test" else "through the amplifier (normal mode)",
+                       fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("model - transistors at the output (mV)", fontsize=8)
+    axes[1].legend(fontsize=7, frameon=False)
+    figure.suptitle("Trip points of the model against the transistors, both modes", fontsize=10)
+    bottom = footnote(figure, run, "Transistor trip points bisected with a real strobe edge in the channel; "
+                      "normal mode referred to the output by the measured gain. Row limit 12 mV.")
+    figure.tight_layout(rect=(0, bottom, 1, 0.95))
+    return figure
+
+
 PLOTS = {
     "offset_histograms": offset_histograms,
     "decision_overdrive": decision_overdrive,
+    "amp_tissue": amp_tissue,
+    "wrong_code": wrong_code,
+    "trip_points": trip_points,
 }
 
 

@@ -110,13 +110,15 @@ cw_strobe_b strobe_hv_b 0 20f
 
 .csparam vdd_d_level = {vdd_d}
 .csparam half_vdd = {vdd/2}
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=trap reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
 setplot const
 let failed = 0
 let slow = 0
+let retried = 0
+let finished = 0
 let t1 = 0
 let s1 = 0
 let o1 = 0
@@ -167,7 +169,9 @@ alter vtap_own7 dc = $&t7
 
 * offsets between stiff sources
 * Each comparator has sources of its own here, so the seven searches share every run.
-* The decision is the sign of the latch's split 8 ns after the strobe's edge.
+* The decision is the sign of the latch's split 8 ns after the strobe's edge. A run that
+* stalls is run again with Gear integration, which passes where trapezoidal integration
+* stalls and the other way round.
 let low = taps - 12.8m
 let high = taps + 12.8m
 let middle = taps
@@ -190,17 +194,36 @@ while step lt 7
   alter vown6 dc = $&level
   let level = middle[6]
   alter vown7 dc = $&level
-  save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
-  tran 0.1n 10n
-  let last = length(time) - 1
-  let const.s1 = v(xcomp1.sense_n)[last] - v(xcomp1.sense_p)[last]
-  let const.s2 = v(xcomp2.sense_n)[last] - v(xcomp2.sense_p)[last]
-  let const.s3 = v(xcomp3.sense_n)[last] - v(xcomp3.sense_p)[last]
-  let const.s4 = v(xcomp4.sense_n)[last] - v(xcomp4.sense_p)[last]
-  let const.s5 = v(xcomp5.sense_n)[last] - v(xcomp5.sense_p)[last]
-  let const.s6 = v(xcomp6.sense_n)[last] - v(xcomp6.sense_p)[last]
-  let const.s7 = v(xcomp7.sense_n)[last] - v(xcomp7.sense_p)[last]
-  destroy all
+  let attempt = 0
+  while attempt lt 2
+    save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
+    tran 0.1n 10n
+    let last = length(time) - 1
+    let const.finished = time[last]
+    if finished gt 10n - 10p
+      let const.s1 = v(xcomp1.sense_n)[last] - v(xcomp1.sense_p)[last]
+      let const.s2 = v(xcomp2.sense_n)[last] - v(xcomp2.sense_p)[last]
+      let const.s3 = v(xcomp3.sense_n)[last] - v(xcomp3.sense_p)[last]
+      let const.s4 = v(xcomp4.sense_n)[last] - v(xcomp4.sense_p)[last]
+      let const.s5 = v(xcomp5.sense_n)[last] - v(xcomp5.sense_p)[last]
+      let const.s6 = v(xcomp6.sense_n)[last] - v(xcomp6.sense_p)[last]
+      let const.s7 = v(xcomp7.sense_n)[last] - v(xcomp7.sense_p)[last]
+    end
+    destroy all
+    if finished gt 10n - 10p
+      let attempt = 2
+    else
+      echo "note: a step of the stiff search stalled at $&finished s, run again with Gear"
+      option method=gear
+      let retried = retried + 1
+      let attempt = attempt + 1
+    end
+  end
+  option method=trap
+  if finished lt 10n - 10p
+    echo "error: a step of the stiff search stalled with both methods"
+    let failed = 1
+  end
   let splits[0] = s1
   let splits[1] = s2
   let splits[2] = s3
@@ -243,67 +266,87 @@ while side lt 2
     alter vown6 dc = $&level
     let level = trip[6] + side * 1m
     alter vown7 dc = $&level
-    save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
-    tran 0.1n 10n
-    meas tran strobe_edge when v(strobe_hv)=half_vdd rise=1 > /dev/null
-    let const.edge = strobe_edge
-    let common_mode = (v(xcomp1.sense_n) + v(xcomp1.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o1 = onset
-    let const.s1 = split_onset
-    let common_mode = (v(xcomp2.sense_n) + v(xcomp2.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o2 = onset
-    let const.s2 = split_onset
-    let common_mode = (v(xcomp3.sense_n) + v(xcomp3.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o3 = onset
-    let const.s3 = split_onset
-    let common_mode = (v(xcomp4.sense_n) + v(xcomp4.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o4 = onset
-    let const.s4 = split_onset
-    let common_mode = (v(xcomp5.sense_n) + v(xcomp5.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o5 = onset
-    let const.s5 = split_onset
-    let common_mode = (v(xcomp6.sense_n) + v(xcomp6.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o6 = onset
-    let const.s6 = split_onset
-    let common_mode = (v(xcomp7.sense_n) + v(xcomp7.sense_p)) / 2
-    meas tran peak max common_mode > /dev/null
-    let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
-    let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
-    meas tran split_onset find split_wave at=$&onset > /dev/null
-    let const.o7 = onset
-    let const.s7 = split_onset
-    destroy all
+    let attempt = 0
+    while attempt lt 2
+      save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
+      tran 0.1n 10n
+      let last = length(time) - 1
+      let const.finished = time[last]
+      if finished gt 10n - 10p
+        meas tran strobe_edge when v(strobe_hv)=half_vdd rise=1 > /dev/null
+        let const.edge = strobe_edge
+        let common_mode = (v(xcomp1.sense_n) + v(xcomp1.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o1 = onset
+        let const.s1 = split_onset
+        let common_mode = (v(xcomp2.sense_n) + v(xcomp2.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o2 = onset
+        let const.s2 = split_onset
+        let common_mode = (v(xcomp3.sense_n) + v(xcomp3.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o3 = onset
+        let const.s3 = split_onset
+        let common_mode = (v(xcomp4.sense_n) + v(xcomp4.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o4 = onset
+        let const.s4 = split_onset
+        let common_mode = (v(xcomp5.sense_n) + v(xcomp5.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o5 = onset
+        let const.s5 = split_onset
+        let common_mode = (v(xcomp6.sense_n) + v(xcomp6.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o6 = onset
+        let const.s6 = split_onset
+        let common_mode = (v(xcomp7.sense_n) + v(xcomp7.sense_p)) / 2
+        meas tran peak max common_mode > /dev/null
+        let onset_level = 0.8 * peak
+        meas tran onset when common_mode=onset_level rise=1 > /dev/null
+        let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
+        meas tran split_onset find split_wave at=$&onset > /dev/null
+        let const.o7 = onset
+        let const.s7 = split_onset
+      end
+      destroy all
+      if finished gt 10n - 10p
+        let attempt = 2
+      else
+        echo "note: a run beside the trips stalled at $&finished s, run again with Gear"
+        option method=gear
+        let retried = retried + 1
+        let attempt = attempt + 1
+      end
+    end
+    option method=trap
+    if finished lt 10n - 10p
+      echo "error: a run beside the trips stalled with both methods"
+      let failed = 1
+    end
     let onset_time[0] = onset_time[0] + o1 / 2
     let side_split[0] = s1
     let onset_time[1] = onset_time[1] + o2 / 2
@@ -379,32 +422,52 @@ while mode lt 2
     let at_time = onset_time[index]
     alter vamp dc = $&level
     alter vatest dc = $&level
-    save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
-    tran 0.1n $&stop_time
-    if index eq 0
-      let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
+    let attempt = 0
+    while attempt lt 2
+      save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
+      tran 0.1n $&stop_time
+      let last = length(time) - 1
+      let const.finished = time[last]
+      if finished gt stop_time - 10p
+        if index eq 0
+        let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
+        end
+        if index eq 1
+        let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
+        end
+        if index eq 2
+        let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
+        end
+        if index eq 3
+        let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
+        end
+        if index eq 4
+        let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
+        end
+        if index eq 5
+        let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
+        end
+        if index eq 6
+        let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
+        end
+        meas tran split_onset find split_wave at=$&at_time > /dev/null
+        let const.split_now = split_onset
+      end
+      destroy all
+      if finished gt stop_time - 10p
+        let attempt = 2
+      else
+        echo "note: a run on the shared bus at comparator $&index stalled at $&finished s, run again with Gear"
+        option method=gear
+        let retried = retried + 1
+        let attempt = attempt + 1
+      end
     end
-    if index eq 1
-      let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
+    option method=trap
+    if finished lt stop_time - 10p
+      echo "error: a run on the shared bus at comparator $&index stalled with both methods"
+      let failed = 1
     end
-    if index eq 2
-      let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
-    end
-    if index eq 3
-      let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
-    end
-    if index eq 4
-      let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
-    end
-    if index eq 5
-      let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
-    end
-    if index eq 6
-      let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
-    end
-    meas tran split_onset find split_wave at=$&at_time > /dev/null
-    let const.split_now = split_onset
-    destroy all
     let residue = (split_now - split_at_trip[index]) / slope[index]
     if mode eq 0
       let residue_normal[index] = residue
@@ -427,6 +490,7 @@ if failed eq 0
     let index = index + 1
   end
   echo "slow_steps = $&slow"
+  echo "retried = $&retried"
 end
 rusage all
 .endc

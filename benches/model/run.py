@@ -28,10 +28,10 @@ VREF_SOURCE_V = 1.2
 VREF_RESISTANCE_OHM = 500.0
 TESTER_OHM = 1e3
 
-# transistor searches: +-3.2 mV at the output around the model in 3 steps, then, for a
-# trip at the window's edge, +-12.8 mV in 5; that is wider than the 12 mV row, so a trip
-# outside it reads as a miss and never as a pass
-SEARCH_SPAN_V = 3.2e-3
+# transistor searches: +-4.8 mV at the output around the model in 3 steps, then, for a
+# trip in the window's outer steps, +-19.2 mV in 5; that is wider than the 12 mV row, so a
+# trip outside it reads as a miss and never as a pass
+SEARCH_SPAN_V = 4.8e-3
 SEARCH_STEPS = 3
 
 

@@ -38,7 +38,7 @@ cd5 d5 0 5f
 cd6 d6 0 5f
 cd7 d7 0 5f
 
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=trap reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
@@ -55,6 +55,8 @@ let trips = vector(7)
 let failed = 0
 let slow = 0
 let widened = 0
+let retried = 0
+let finished = 0
 let split = 0
 
 * Comparator k trips when the bus falls below its level. In test mode we search atest,
@@ -76,31 +78,50 @@ while k lt 7
       else
         alter vdiff dc = $&middle
       end
-      save v(xchan.xcomp1.sense_n) v(xchan.xcomp1.sense_p) v(xchan.xcomp2.sense_n) v(xchan.xcomp2.sense_p) v(xchan.xcomp3.sense_n) v(xchan.xcomp3.sense_p) v(xchan.xcomp4.sense_n) v(xchan.xcomp4.sense_p) v(xchan.xcomp5.sense_n) v(xchan.xcomp5.sense_p) v(xchan.xcomp6.sense_n) v(xchan.xcomp6.sense_p) v(xchan.xcomp7.sense_n) v(xchan.xcomp7.sense_p)
-      tran 0.1n 10n
-      let last = length(time) - 1
-      if k eq 0
-        let const.split = v(xchan.xcomp1.sense_n)[last] - v(xchan.xcomp1.sense_p)[last]
+      * A step that stalls is run again with Gear integration, which passes where
+      * trapezoidal integration stalls and the other way round.
+      let attempt = 0
+      while attempt lt 2
+        save v(xchan.xcomp1.sense_n) v(xchan.xcomp1.sense_p) v(xchan.xcomp2.sense_n) v(xchan.xcomp2.sense_p) v(xchan.xcomp3.sense_n) v(xchan.xcomp3.sense_p) v(xchan.xcomp4.sense_n) v(xchan.xcomp4.sense_p) v(xchan.xcomp5.sense_n) v(xchan.xcomp5.sense_p) v(xchan.xcomp6.sense_n) v(xchan.xcomp6.sense_p) v(xchan.xcomp7.sense_n) v(xchan.xcomp7.sense_p)
+        tran 0.1n 10n
+        let last = length(time) - 1
+        let const.finished = time[last]
+        if k eq 0
+          let const.split = v(xchan.xcomp1.sense_n)[last] - v(xchan.xcomp1.sense_p)[last]
+        end
+        if k eq 1
+          let const.split = v(xchan.xcomp2.sense_n)[last] - v(xchan.xcomp2.sense_p)[last]
+        end
+        if k eq 2
+          let const.split = v(xchan.xcomp3.sense_n)[last] - v(xchan.xcomp3.sense_p)[last]
+        end
+        if k eq 3
+          let const.split = v(xchan.xcomp4.sense_n)[last] - v(xchan.xcomp4.sense_p)[last]
+        end
+        if k eq 4
+          let const.split = v(xchan.xcomp5.sense_n)[last] - v(xchan.xcomp5.sense_p)[last]
+        end
+        if k eq 5
+          let const.split = v(xchan.xcomp6.sense_n)[last] - v(xchan.xcomp6.sense_p)[last]
+        end
+        if k eq 6
+          let const.split = v(xchan.xcomp7.sense_n)[last] - v(xchan.xcomp7.sense_p)[last]
+        end
+        destroy all
+        if finished gt 9.99n
+          let attempt = 2
+        else
+          echo "note: comparator $&k stalled at $&finished s with the source at $&middle V, run again with Gear"
+          option method=gear
+          let retried = retried + 1
+          let attempt = attempt + 1
+        end
       end
-      if k eq 1
-        let const.split = v(xchan.xcomp2.sense_n)[last] - v(xchan.xcomp2.sense_p)[last]
+      option method=trap
+      if finished lt 9.99n
+        echo "error: comparator $&k stalled with both methods at $&middle V"
+        let failed = 1
       end
-      if k eq 2
-        let const.split = v(xchan.xcomp3.sense_n)[last] - v(xchan.xcomp3.sense_p)[last]
-      end
-      if k eq 3
-        let const.split = v(xchan.xcomp4.sense_n)[last] - v(xchan.xcomp4.sense_p)[last]
-      end
-      if k eq 4
-        let const.split = v(xchan.xcomp5.sense_n)[last] - v(xchan.xcomp5.sense_p)[last]
-      end
-      if k eq 5
-        let const.split = v(xchan.xcomp6.sense_n)[last] - v(xchan.xcomp6.sense_p)[last]
-      end
-      if k eq 6
-        let const.split = v(xchan.xcomp7.sense_n)[last] - v(xchan.xcomp7.sense_p)[last]
-      end
-      destroy all
       if abs(split) lt 10u
         echo "error: comparator $&k did not decide at $&middle V"
         let failed = 1
@@ -141,6 +162,7 @@ if failed eq 0
   end
   echo "slow_steps = $&slow"
   echo "widened = $&widened"
+  echo "retried = $&retried"
 end
 rusage all
 .endc
