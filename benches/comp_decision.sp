@@ -6,7 +6,7 @@ Comparator decision time and hold at 5 mV overdrive, T4 common mode
 vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 ibias pbias 0 1u
-xbias pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u
+xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 
 * strobe, high for 50 ns, with the line along the bank
 vstrobe strobe_source 0 pwl(0 0 1n 0 2n {vdd_d} 52n {vdd_d} 53n 0)

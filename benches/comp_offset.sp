@@ -6,7 +6,7 @@ Comparator offset and integration gain at the T1, T4 and T7 common modes
 vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 ibias pbias 0 1u
-xbias pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u
+xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 
 * strobe through the level shifter, with the wiring along the bank
 vstrobe strobe_source 0 pwl(0 0 0.2n 0 1.2n {vdd_d})

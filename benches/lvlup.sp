@@ -6,7 +6,7 @@ Level shifter delay and switching from both power-up states, seven comparators o
 vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 ibias pbias 0 1u
-xbias pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u
+xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 
 * core-level strobe, high from 5 ns to 25 ns, with the line along the bank
 vstrobe strobe_source 0 pwl(0 0 5n 0 6n {vdd_d} 25n {vdd_d} 26n 0)

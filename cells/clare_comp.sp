@@ -8,13 +8,13 @@
 * 200 um^2, about 0.8 pF inverted (sizing table, L 4 um, 3.1 fF/um^2 in saturation),
 * a third of the area of a MIM capacitor
 xdecouple vdd pbias vdd vdd sg13_hv_pmos w=20u l=10u ng=2
-* ten units of the w=2u l=2u bias diode give 10 uA
+* ten w=2u l=2u units against the amplifier's 2.8/2 bias diode give 7.1 uA
 xsource tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=10
 * small, so little charge sits on the tail when it opens
 xswitch common strobe_b tail vdd sg13_hv_pmos w=1u l=0.5u
 
 * input pair
-* gm/ID 11.5 at 5 uA, L 0.5 um (sizing table), W L of 4 um^2 for 3.2 mV pair sigma
+* gm/ID 12.9 at 3.6 uA, L 0.5 um (sizing table), W L of 4 um^2 for 3.2 mV pair sigma
 xin_p sense_p inp common common sg13_hv_pmos w=8u l=0.5u ng=2
 xin_n sense_n inn common common sg13_hv_pmos w=8u l=0.5u ng=2
 

@@ -28,10 +28,11 @@ xmnbc nb   vcn nbd vss sg13_hv_nmos w=8u l=1u
 xmnp  npd  nb  vss vss sg13_hv_nmos w=8u l=4u
 xmnpc vcp  vcn npd vss sg13_hv_nmos w=8u l=1u
 xmpvc vcp  vcp vdd vdd sg13_hv_pmos w=1.5u l=4u
-* pbias diode, 1 uA at gm/ID 7.1; w 2 um, l 2 um is the comparators' tail unit
+* pbias diode, 1 uA; the comparators' tails are ten w 2 um, l 2 um units, so this
+* 2.8/2 diode gives them 7.1 uA, which keeps their integration gain above 4 at fast, 85 C
 xmnq  nqd  nb  vss vss sg13_hv_nmos w=8u l=4u
 xmnqc pbias vcn nqd vss sg13_hv_nmos w=8u l=1u
-xmpq  pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u
+xmpq  pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 * 1 pF holds pbias against the tails' kick
 xcpb  pbias vdd cap_cmim w=25.8u l=25.8u
 

@@ -12,7 +12,7 @@ xladder vref tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 clare_ladder
 
 * pbias from a copy of the amplifier's 1 uA diode and its capacitor
 ipbias pbias 0 1u
-xpbias pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u
+xpbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 xpbias_cap pbias vdd cap_cmim w=25.8u l=25.8u
 
 * bus sources: the amplifier as its output level behind r_out, and the tester's 1 kOhm
@@ -172,13 +172,13 @@ alter vtap_own7 dc = $&t7
 * The decision is the sign of the latch's split 8 ns after the strobe's edge. A run that
 * stalls is run again with Gear integration, which passes where trapezoidal integration
 * stalls and the other way round.
-let low = taps - 12.8m
-let high = taps + 12.8m
+let low = taps - 6.4m
+let high = taps + 6.4m
 let middle = taps
 let splits = vector(7)
 let level = 0
 let step = 0
-while step lt 7
+while step lt 6
   let middle = (low + high) / 2
   let level = middle[0]
   alter vown1 dc = $&level
@@ -242,6 +242,10 @@ while step lt 7
   let step = step + 1
 end
 let trip = (low + high) / 2
+if vecmax(abs(trip - taps)) gt 6.3m
+  echo "error: an offset lies outside the search's 6.4 mV"
+  let failed = 1
+end
 
 * integration gain and onset
 * Runs 1 mV either side of each trip give the split at the latch's onset, where the

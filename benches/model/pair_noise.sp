@@ -1,13 +1,13 @@
 CLARE model: input-referred noise of the comparator's pair while it integrates
 
-* The pair of clare_comp (xin_p, xin_n) at its integration bias, 10 uA from the tail and
+* The pair of clare_comp (xin_p, xin_n) at its integration bias, 7.1 uA from the tail and
 * both drains at 0.3 V, about halfway to the latch's threshold. The latch's noise is left
 * out, because the integration gain divides it by 4 or more. ngspice has no periodic
 * noise, so this density over the integration's bandwidth is an estimate.
 .param common_level=0.76
 
 vdd vdd 0 {vdd}
-itail vdd common 10u
+itail vdd common 7.1u
 vcm inn 0 {common_level}
 vdiff inp inn dc 0 ac 1
 xin_p sense_p inp common common sg13_hv_pmos w=8u l=0.5u ng=2

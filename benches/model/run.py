@@ -124,15 +124,20 @@ class Simulator:
             raise BenchError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
         return parse_figures(text)
 
-    def nodeset(self, name, deck, **options):
-        """An operating point of the deck's circuit, written as .nodeset lines for its searches."""
-        raw = f"{name}.raw"
-        control = f".control\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw} all\n.endc"
-        self.run(name, deck, control=control, **options)
-        voltages = read_operating_point((self.workdir / raw).read_text())
-        path = self.workdir / f"{name}.inc"
-        path.write_text("".join(f".nodeset {node}={value:.9g}\n" for node, value in voltages.items()))
-        return path
+    def nodesets(self, name, deck, changes=((),), **options):
+        """Operating points of the deck's circuit, one for each list of alter commands, written
+        as .nodeset lines for its searches."""
+        control = ["set num_threads=1", "set filetype=ascii"]
+        for index, alters in enumerate(changes):
+            control += list(alters) + ["op", f"write {name}_{index}.raw all", "destroy all"]
+        self.run(name, deck, control=".control\n" + "\n".join(control) + "\n.endc", **options)
+        paths = []
+        for index in range(len(changes)):
+            voltages = read_operating_point((self.workdir / f"{name}_{index}.raw").read_text())
+            path = self.workdir / f"{name}_{index}.inc"
+            path.write_text("".join(f".nodeset {node}={value:.9g}\n" for node, value in voltages.items()))
+            paths.append(path)
+        return paths
 
 
 def fit_line(xs, ys):
@@ -227,7 +232,7 @@ def main():
         ia = sim.run("ia", "ia.sp")
         output_resistance = one(ia, "ia_output_resistance")
         comp_params = [f".param r_out={output_resistance:.6g}"]
-        comp_nodeset = sim.nodeset("comp_op", "comp.sp", params=comp_params)
+        comp_nodeset, = sim.nodesets("comp_op", "comp.sp", params=comp_params)
         comp = sim.run("comp", "comp.sp", params=comp_params, nodeset=comp_nodeset)
         pair = sim.run("pair_noise", "pair_noise.sp")
         blocks, linearity, onset = blocks_from(ladder, ia, comp, pair)
@@ -237,11 +242,15 @@ def main():
         model = channel.trip_points()
 
         # transistors
+        # one operating point for each mode, both from the test mode's parameters
+        params = {mode: search_params(mode, model[mode], SEARCH_SPAN_V, blocks.ia_gain)
+                  for mode in clare_model.MODES}
+        normal = ["alter vtest dc = 0", "alter vatest dc = 0.6", f"alter vdiff dc = {model['normal'][0]:.6f}"]
+        test_nodeset, normal_nodeset = sim.nodesets("trips_op", "trips.sp", changes=((), normal),
+                                                    params=params["test"], channel=True)
         found = {}
-        for mode, centers in (("test", model["test"]), ("normal", model["normal"])):
-            params = search_params(mode, centers, SEARCH_SPAN_V, blocks.ia_gain)
-            nodeset = sim.nodeset(f"trips_{mode}_op", "trips.sp", params=params, channel=True)
-            figures = sim.run(f"trips_{mode}", "trips.sp", params=params, nodeset=nodeset, channel=True)
+        for mode, nodeset in (("test", test_nodeset), ("normal", normal_nodeset)):
+            figures = sim.run(f"trips_{mode}", "trips.sp", params=params[mode], nodeset=nodeset, channel=True)
             found[mode] = transistor_trips(figures)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)

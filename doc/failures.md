@@ -56,7 +56,7 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Wide-line spacing in the kit's deck.** The kit's DRC deck measures the wide-line spaces (M1.e, Mn.e, Mn.f, TM2.bR) with shielding, so a wide line's own edge hides its neighbour and two wide lines too close pass. A run of the kit's deck on two 0.5 um Metal1 lines 0.2 um apart over 5 um reported only the wide-to-narrow pair. layout/rules.py measures without shielding and has a test for that case.
 
-**Integration gain at the fast, hot, low-supply crossing.** `make crossings` on the extracted comparator gave an integration gain of 3.88 at fast process, 85 C and vdd 2.7 V, against the row's 4, while the offset sigma there was 3.56 mV over 30 samples against 10 mV. The gain is about gm/ID of the pair times the latch's threshold, and both are lowest there. A pair twice as wide (16 um, four fingers a device) raised the gain to 5.7 to 6.0 on the schematic, but moved the nominal trip point at T4 by 9 mV in comp_offset, whose merged stand-ins for the rest of the bank keep the present width, so that figure does not yet stand. The wider pair also needs a new layout. The case is listed on signoff/pending.
+**Integration gain at the fast, hot, low-supply crossing.** `make crossings` on the extracted comparator gave an integration gain of 3.88 at fast process, 85 C and vdd 2.7 V, against the row's 4, while the offset sigma there was 3.56 mV over 30 samples against 10 mV. The gain is about gm/ID of the pair times the latch's threshold, and both are lowest there. A pair twice as wide (16 um, four fingers a device) raised the gain to 5.7 to 6.0 on the schematic, but it needed a new layout and moved the nominal trip point at T4 by 9 mV in comp_offset, so it was not kept. The tails now run at 7.1 uA instead of 10 uA. They are ten w = 2 um, l = 2 um units against the amplifier's pbias diode, which became w = 2.8 um, so the drawn comparator did not change. The pair moves from gm/ID 11.3 to 12.9, and a scratch run of comp_offset at the crossing gave 4.21 to 4.78, while the decision time at ss_hot grew from 7.75 ns to 9.18 ns (comp_decision, against 20 ns). `make crossings` was run again on the new bias.
 
 ## Whole channel
 
