@@ -62,7 +62,7 @@ cload7 t7 0 5f
 * The hold latch starts in the state opposite to the expected decision, so t4 must switch.
 .ic v(x4.q)={start_q*vdd} v(x4.q_b)={vdd-start_q*vdd}
 
-.option method=gear
+.option method=gear rshunt=1e12
 .csparam half_vdd_d = {vdd_d/2}
 
 .control

@@ -58,6 +58,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Integration gain at the fast, hot, low-supply crossing.** `make crossings` on the extracted comparator gave an integration gain of 3.88 at fast process, 85 C and vdd 2.7 V, against the row's 4, while the offset sigma there was 3.56 mV over 30 samples against 10 mV. The gain is about gm/ID of the pair times the latch's threshold, and both are lowest there. A pair twice as wide (16 um, four fingers a device) raised the gain to 5.7 to 6.0 on the schematic, but it needed a new layout and moved the nominal trip point at T4 by 9 mV in comp_offset, so it was not kept. The tails now run at 7.1 uA instead of 10 uA. They are ten w = 2 um, l = 2 um units against the amplifier's pbias diode, which became w = 2.8 um, so the drawn comparator did not change. The pair moves from gm/ID 11.3 to 12.9, and a scratch run of comp_offset at the crossing gave 4.21 to 4.78, while the decision time at ss_hot grew from 7.75 ns to 9.18 ns (comp_decision, against 20 ns). `make crossings` was run again on the new bias.
 
+**Hold latch lost before the strobe at -20 C.** After the tails moved to 7.1 uA, comp_decision at the slow, -20 C crossing with bcs resistors and capacitors found no operating point with the hold latch's initial state forced, fell back to a transient one, and t4 lost that state before the strobe (hold_errors 1). It is the near-singular matrix of the idle tail nodes at -20 C that the channel bench met earlier. `rshunt=1e12` in comp_decision and in the decision record gave hold_errors 0 there and at ss_cold, with decision times of 9.29 ns to 9.75 ns.
+
 ## Whole channel
 
 **Operating point at -20 C.** At ss_cold 21 of the 24 channel runs found no operating point and ngspice fell back to a transient one, and one more failed outright ("timestep too small"). The idle tail nodes of the seven comparators sit near 0 V with leakage of order 1e-24 A at -20 C, so the matrix is nearly singular. `rshunt=1e12` in the channel and supply benches (under 4 pA a node) fixed every run.
