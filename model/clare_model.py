@@ -123,7 +123,7 @@ class Channel:
     def code(self, tissue_ohm, amp_shift=0.0, comp_shifts=None):
         return encode(self.decisions(tissue_ohm, amp_shift, comp_shifts))
 
-    def wrong_code_probability(self, tissue_ohm, sigmas, grid=241, span=6.0):
+    def wrong_code_probability(self, tissue_ohm, sigmas, grid=801, span=10.0):
         """Chance that any decision differs from the ideal thermometer at this tissue.
 
         The amplifier's offset and noise are common to the seven comparators, so we
@@ -137,18 +137,23 @@ class Channel:
         margins = [self.trip_at_output(k, "normal", vin) - mean for k in TAPS]
         spreads = [math.hypot(sigmas.comp_offset_v(k), self.b.comp_noise_v) for k in TAPS]
 
+        # The wrong side is summed directly, so that small chances keep their digits. The
+        # amplifier's term is cut at 10 sigma, so chances under about 1e-23 are not resolved.
         step = 2 * span / (grid - 1)
-        correct = 0.0
+        wrong = 0.0
+        total = 0.0
         for i in range(grid):
             z = -span + i * step
             x = z * common
-            weight = math.exp(-z * z / 2) / math.sqrt(2 * math.pi) * step
-            p = 1.0
+            weight = math.exp(-z * z / 2)
+            log_right = 0.0
             for k in TAPS:
-                tripped = normal_cdf((margins[k] - x) / spreads[k])
-                p *= tripped if k < ideal else 1 - tripped
-            correct += weight * p
-        return min(1.0, max(0.0, 1 - correct))
+                margin = (margins[k] - x) / spreads[k]
+                miss = normal_cdf(-margin) if k < ideal else normal_cdf(margin)
+                log_right += math.log1p(-miss) if miss < 1 else -math.inf
+            wrong += weight * -math.expm1(log_right)
+            total += weight
+        return min(1.0, max(0.0, wrong / total))
 
     def exact_code_yield(self, tissue_ohm, sigmas, draws=1000, seed="clare-yield"):
         """Fraction of mismatch draws that read the ideal code, offsets and noise drawn alike."""
@@ -165,7 +170,7 @@ class Channel:
 
 
 def normal_cdf(z):
-    return 0.5 * (1 + math.erf(z / math.sqrt(2)))
+    return 0.5 * math.erfc(-z / math.sqrt(2))
 
 
 def ideal_code(tissue_ohm):
