@@ -126,13 +126,17 @@ def load_sigmas(path):
 
 def channel_points(log_path):
     """The channel bench's amplifier output and code at the code centres, at tt."""
+    return channel_points_text(Path(log_path).read_text(), log_path)
+
+
+def channel_points_text(text, where):
     points = []
-    for line in Path(log_path).read_text().splitlines():
+    for line in text.splitlines():
         match = CHANNEL_LINE.match(line)
         if match:
             points.append((float(match[1]) * 1e3, float(match[2]), int(match[3])))
-    if sorted(p[0] for p in points) != sorted(clare_model.CODE_CENTRES_OHM):
-        raise ValueError(f"{log_path}: expected one channel run at each code centre, found {len(points)}")
+    if sorted(round(p[0]) for p in points) != sorted(round(t) for t in clare_model.CODE_CENTRES_OHM):
+        raise ValueError(f"{where}: expected one channel run at each code centre, found {len(points)}")
     return sorted(points)
 
 

@@ -10,6 +10,7 @@ import decision  # noqa: E402
 import plots  # noqa: E402
 import record_file  # noqa: E402
 import sigmas  # noqa: E402
+from test_model_records import write_model_records  # noqa: E402
 
 RUN = {"run": "records-2026-12-24-abc1234", "commit": "abc1234", "date": "2026-12-24"}
 
@@ -93,6 +94,7 @@ class Draw(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_offsets(folder)
             write_decisions(folder)
+            write_model_records(folder)
             self.assertEqual(plots.main(["--records", folder, "--out", folder]), 0)
             for name in plots.PLOTS:
                 path = Path(folder) / f"{name}.png"
