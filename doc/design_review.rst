@@ -41,7 +41,7 @@ whose run is not built yet say so and stand on signoff/pending.
        integration gain falls to 0.6 to 0.8 and the latch pair's offset reaches the input
        nearly undivided.
      - serious
-     - PMOS current-source tail mirrored from pbias (10 uA) in series with the strobe switch.
+     - PMOS current-source tail mirrored from pbias (10 uA, now 7.1 uA) in series with the strobe switch.
      - comp_offset prints integration_gain at the T1, T4 and T7 common modes in a nominal run
        (row comp_integration_gain), and the offset over 30 samples at every corner.
    * - R4
@@ -83,12 +83,17 @@ whose run is not built yet say so and stand on signoff/pending.
      - A single bubble can move the Gray-decoded code by more than one (1110111 decodes to 0).
      - minor
      - Three-input majority bubble correction ahead of the Gray stage.
-     - enc_sim, not built yet (listed on signoff/pending). It will check all 128 inputs.
+     - enc_sim checks all 128 inputs against a reference model, with every single bubble
+       within one code of each clean code next to it (rows encoder_bench_failures and
+       encoder_bench_checks). The planted fault vote_lost_term drops one term of the vote
+       and is caught.
    * - R9
      - The supply row cannot see the encoder's current, since d_cosim draws none.
      - minor
      - An estimate from the kit's Liberty, printed beside supply.idd_ua as an estimate.
-     - Not built yet (listed on signoff/pending).
+     - enc_flow prints idd_d_est_ua from OpenSTA's report_power on the routed encoder with
+       the typical Liberty and clk at 50 MHz, and the README and datasheet give it beside
+       supply.idd_ua as an estimate.
    * - C1
      - The taps scale with vref but the signal 8 Vin does not, so vref 3 % low (1.164 V) at
        92.5 kOhm leaves 34 mV to T7 instead of 60 mV. Every bench used exactly 1.2 V.
@@ -134,8 +139,9 @@ whose run is not built yet say so and stand on signoff/pending.
      - The model bench finds the trip points of all seven comparators in both modes, and the
        model prints its trip points against the ideal code boundaries, which a planted
        circuit fault must move.
-     - The model bench (rows model_trip_agreement and the model's boundary row) and its
-       planted fault, not built yet (listed on signoff/pending).
+     - The model bench at every corner (rows model_trip_agreement and
+       model_trip_boundaries), and the planted fault rg_unit_missing, which leaves one RG
+       unit out and is caught by model_trip_boundaries while the agreement row still holds.
    * - R11
      - A bus trunk beside the strobe trunk couples about 12 fF, which moved every trip point
        by 12.7 mV at tt in comp_offset.
@@ -158,8 +164,8 @@ whose run is not built yet say so and stand on signoff/pending.
      - minor
      - The model bench takes only nominal parameters. The sigma parameters and the long
        records come from ``make records``.
-     - The model bench's analysis time at ss_cold, and ``make records``, not built yet
-       (listed on signoff/pending).
+     - The model bench's ngspice CPU time at ss_cold, printed by the bench, and ``make
+       records`` for the sigmas and the long records (datasheet, Model).
    * - R14
      - The installed kit's MOS mismatch parameters are older than the kit's current ones.
      - minor (margin)

@@ -11,7 +11,7 @@ CLARE is the electrode-impedance check channel of a wirelessly powered neurostim
  atest ── 1 kOhm ─────────────────────────────────┘      strobe, test_en ── clare_lvlup (vdd_d to vdd)
 ```
 
-The amplifier is current-mode: two flipped voltage followers put the input difference across R1 (50 kOhm of rppd), cascoded mirrors copy the shunt currents, and their difference flows from vref through RG (200 kOhm), so amp = vref - 8 (vin_p - vin_n). A ladder of thirty rhigh units from vref gives the seven trip points 120 mV apart. Seven PMOS-input latch-type sense amplifiers compare the bus with their taps at the strobe edge. Their offset is not trimmed, so it is designed in: a 10 uA current-source tail keeps the input pair near gm/ID 12, and the pair drives an NMOS latch directly so that it stays in saturation down to the lowest tap. A NOR latch in each comparator holds the decision until the next strobe. The encoder removes single bubbles, decodes the thermometer through Gray to binary and, in test mode, shifts the raw decisions out on tdo.
+The amplifier is current-mode: two flipped voltage followers put the input difference across R1 (50 kOhm of rppd), cascoded mirrors copy the shunt currents, and their difference flows from vref through RG (200 kOhm), so amp = vref - 8 (vin_p - vin_n). A ladder of thirty rhigh units from vref gives the seven trip points 120 mV apart. Seven PMOS-input latch-type sense amplifiers compare the bus with their taps at the strobe edge. Their offset is not trimmed, so it is designed in: a 7.1 uA current-source tail keeps the input pair near gm/ID 13, and the pair drives an NMOS latch directly so that it stays in saturation down to the lowest tap. A NOR latch in each comparator holds the decision until the next strobe. The encoder removes single bubbles, decodes the thermometer through Gray to binary and, in test mode, shifts the raw decisions out on tdo.
 
 The design, its ports and its budgets are described in doc/datasheet.md. The review of the plan is in doc/design_review.rst and the failures met on the way in doc/failures.md.
 
@@ -51,8 +51,11 @@ Rows that are not met or not built yet are listed in signoff/pending, which `mak
     make kit_margin      # records outside CI: offsets with the kit's newer mismatch parameters
     make coupling        # records outside CI: the floorplan extracted with coupling
     make coupling_shift  # records outside CI: trip points of comparators 1 and 7 with and without it
+    make records         # records outside CI: offset sigmas at every corner, decision time against overdrive, the model bench at every corner and the model's code, chance of a wrong code and yield
+    make plots           # doc/plots/*.png of the records, from the committed record files
+    make flow            # the encoder through the stock OpenROAD flow, with its slack and current estimate
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys, KLayout, Magic and the IHP SG13G2 kit under PDK_ROOT. gdstk, klayout and matplotlib come from PyPI into build/venv, which the build makes from requirements.txt. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic and the IHP SG13G2 kit under PDK_ROOT. gdstk, klayout and matplotlib come from PyPI into build/venv, which the build makes from requirements.txt. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
 
 The CI run clare-ci-2 took 444 s, of which `signoff run` on clare.toml took 377 s for its rows. With the extracted comparator, one channel run at tt (47.5 kOhm) reports 13.4 s of ngspice analysis time in its log against a ceiling of 20 s, and one comp_offset run at tt 4.7 s of elapsed time against 10 s.
 
@@ -62,10 +65,12 @@ The CI run clare-ci-2 took 444 s, of which `signoff run` on clare.toml took 377 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and clare_channel.sp, which connects them |
 | layout/ | the gdstk script that draws the comparator, ladder, level shifter and floorplan, the kit-rule script, the coupling extraction and the plot script |
-| records/ | configurations and scripts of the records outside CI |
-| benches/ | ngspice decks, one a bench, and the channel's code check |
-| logic/ | the encoder in SystemVerilog and the build of its Icarus image |
+| records/ | configurations and scripts of the records outside CI, and the record files they generate |
+| benches/ | ngspice decks, one a bench, the channel's code check, and the model bench in benches/model |
+| model/ | the Python model of the channel's trip points and its chance of a wrong code |
+| logic/ | the encoder in SystemVerilog, its testbench and reset test, and the build of its Icarus image |
+| flow/ | the encoder through the stock OpenROAD flow, its timing at both corners and its current estimate |
 | sizing/ | gm/ID and delay tables of the sg13_hv devices, with their generators |
 | signoff/ | clare.toml (whole channel), clare_core.toml (the drawn cells), the copies of the locked limits, and pending |
-| doc/ | datasheet, design review, failures, and the layout plots made by make layout_plots |
+| doc/ | datasheet, design review, failures, and the plots made by make layout_plots and make plots |
 | tests/ | unit tests, planted faults |

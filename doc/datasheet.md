@@ -58,15 +58,117 @@ The supply figure leaves out the encoder, which d_cosim runs without drawing cur
 
 ## Design notes
 
-**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V (a sizing run outside CI), which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2 um, l = 2 um), to the comparator tails.
+**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V (a sizing run outside CI), which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2.8 um, l = 2 um), to the comparator tails.
 
 **Ladder.** Thirty 10 kOhm rhigh units draw 4 uA from vref. The taps carry 0.43 pF each, a seventh of the bus capacitance, so that one comparator's kickback on its tap matches the kickback of seven on the bus. vref loading through its 500 Ohm moves the taps by up to 2.2 mV.
 
-**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 10 uA current source in series with the strobe switch, near gm/ID 11.5. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.11 to 5.18 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
+**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 7.1 uA current source in series with the strobe switch, near gm/ID 12.9. The source is ten w = 2 um, l = 2 um units against the amplifier's 2.8/2 pbias diode. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.11 to 5.18 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
 
 **Test mux.** Two transmission gates select amp or atest, and C_bus (2.9 pF of MIM) sits on the comparator side, so the bus sees the same capacitance in both modes.
 
 **Device ratings.** The kit rates sg13_hv gates at 3.3 V at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The specification requires vdd up to 3.6 V, so the rail-to-rail devices exceed that rating, and they use the rated lengths. The section on device stress lists each of them.
+
+## Model
+
+model/clare_model.py models the channel's trip points from the nominal parameters of its blocks. The reference node sags through its 500 Ohm with the ladder's current and the amplifier's, the taps are fixed shares of that node, and the amplifier output follows its measured gain and offset:
+
+    v(vref) = (1.2 V - 500 Ohm * I_amp(vin)) / (1 + 500 Ohm / R_ladder)
+    T_k     = ratio_k * v(vref)
+    amp     = v(vref) + V_offset - G * vin
+    L_k     = T_k + V_os,k + r_k(Z)
+
+Comparator k trips when the bus falls below L_k. V_os,k is its offset between stiff sources, and r_k(Z) is the kickback residue that its tap network and the bus source Z leave at the decision. Z is the amplifier's output resistance (179 kOhm to 222 kOhm) in normal mode, and the tester's 1 kOhm with the test gate in test mode. In test mode the trip point is L_k on atest. In normal mode vin_k solves amp(vin) = L_k(vin), and the tissue trip point is (vin_k - 0.2 mV) / 1 uA, where 0.2 mV is the charge that the two 100 nF double layers take in 10 us.
+
+The model bench (benches/model, a command bench in signoff/clare.toml) runs the block simulations at each corner through signoff's header and netlist, evaluates the model, and then bisects the transistor trip points of all seven comparators in both modes, each step a real strobe edge in the whole channel from its operating point.
+
+| parameter | block simulation |
+|---|---|
+| tap ratios, ladder current | the drawn ladder from 1.2 V (ladder.sp) |
+| gain, output offset, vref current, output resistance | the amplifier at DC inputs of 0 mV to 100 mV with the bus capacitor as its load (ia.sp) |
+| amplifier noise | .noise at amp from 1 kHz to 100 MHz (ia.sp) |
+| V_os,k, r_k in both modes | the bank of seven drawn comparators with the ladder, mux and level shifters. Each offset is bisected to 0.1 mV between stiff sources, all seven in one run a step. Each residue comes from the latch's split at its onset with the real tap and the shared bus, against the split's slope 1 mV either side (comp.sp) |
+| comparator noise, estimate | .noise of the input pair at its integration bias, over the bandwidth 1/(2 T_int) of the integration time to the latch's onset (pair_noise.sp) |
+| transistor trip points | atest bisected in 3 steps over 4.8 mV either side of the model (0.6 mV resolution), and the DC input over the same span referred to the input. A trip in the outer steps is searched again over 19.2 mV (trips.sp) |
+
+The compared figure is the largest distance between the model's trip points and the transistors' over both modes and all seven comparators, at the amplifier output (normal mode referred by the measured gain). A second figure, a project row at 60 mV, is the largest distance of the model's tissue trip points from the code boundaries, at the output at the ideal gain of 8. The planted fault rg_unit_missing leaves one of the eight RG units out. The model then follows the gain of 7.0 from its block simulation and still agrees with the transistors, and the boundary row catches it (113.7 mV at tt).
+
+Run records-2026-12-24-b182495 (`make records` at commit b182495) gave, from the model bench:
+
+| corner | model against transistors, test / normal | model against the boundaries | gain | amplifier noise | comparator noise (estimate) | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.8 / 0.6 mV | 2.91 mV | 7.987 | 0.42 mV rms | 0.28 mV rms | 89 s |
+| ss_hot | 1.8 / 0.6 mV | 3.71 mV | 7.986 | 0.44 mV rms | 0.30 mV rms | 89 s |
+| ss_cold | 1.8 / 0.6 mV | 3.41 mV | 7.988 | 0.38 mV rms | 0.22 mV rms | 88 s |
+| ff_cold | 3.0 / 0.6 mV | 5.27 mV | 7.991 | 0.40 mV rms | 0.26 mV rms | 90 s |
+
+The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
+
+![trip points](plots/trip_points.png)
+
+![amplifier output](plots/amp_tissue.png)
+
+From the model, the code against tissue resistance from 0 to 150 kOhm in 100 Ohm steps (records/model_curves.csv) rises monotonically from 0 to 7 at every corner, stepping within 0.7 kOhm of each boundary (10.1 kOhm to 10.7 kOhm for the first, 99.9 kOhm to 100.1 kOhm for the last).
+
+The chance of a wrong code comes from the model with the offset sigmas of the mismatch records below (the amplifier's common to all seven comparators, each comparator's own, interpolated between T1, T4 and T7) and the noise above. It is the chance that any decision differs from the ideal thermometer, which bounds a wrong code from above, because the bubble vote can mend a wrong decision. The yield is the share of 1000 fixed-seed draws that read the exact code, from the model.
+
+| code centre | 5 kOhm | 17.5 kOhm | 32.5 kOhm | 47.5 kOhm | 62.5 kOhm | 77.5 kOhm | 92.5 kOhm | 120 kOhm |
+|---|---|---|---|---|---|---|---|---|
+| yield, tt | 0.999 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| yield, ss_cold | 0.985 | 0.999 | 1.000 | 0.999 | 1.000 | 0.998 | 0.999 | 1.000 |
+| chance of a wrong code, tt | 3.0e-3 | 2.2e-4 | 1.3e-4 | 1.1e-4 | 1.1e-4 | 1.1e-4 | 1.0e-4 | below 1e-20 |
+| chance of a wrong code, ss_cold | 1.0e-2 | 9.1e-4 | 6.6e-4 | 6.2e-4 | 5.9e-4 | 5.8e-4 | 5.5e-4 | below 1e-20 |
+
+Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, and ss_cold is the worst corner, where the amplifier's offset sigma is largest (17.1 mV).
+
+![wrong code](plots/wrong_code.png)
+
+## Mismatch records
+
+`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-b182495, extracted comparator, schematic amplifier). records/sigmas.toml holds the sigmas that the model uses.
+
+| corner | amplifier output offset sigma | comparator offset sigma, T1 / T4 / T7 | comparator mean offset, T1 / T4 / T7 |
+|---|---|---|---|
+| tt | 15.12 mV | 3.26 / 3.31 / 3.32 mV | 2.86 / 1.50 / 3.43 mV |
+| ss_hot | 14.81 mV | 3.22 / 3.23 / 3.27 mV | 2.91 / 1.69 / 3.36 mV |
+| ss_cold | 17.11 mV | 3.17 / 3.33 / 3.17 mV | -1.19 / 0.63 / 3.10 mV |
+| ff_cold | 15.04 mV | 3.33 / 3.39 / 3.42 mV | 1.30 / 0.90 / 3.56 mV |
+
+comp_offset stands the rest of the bank in as two merged groups of three, so its mean offsets include a residue of that stand-in and of its Thevenin tap network, and differ from the model bench's offsets between stiff sources by up to 3 mV. The model takes its nominal offsets from its own bank of seven.
+
+![offset histograms](plots/offset_histograms.png)
+
+Decision time against overdrive at ss_hot (records/decision_overdrive.csv, the bank of seven drawn comparators, comparator 4 at T4, strobe pin to t4 at vdd_d/2):
+
+| overdrive | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV | 50 mV | 100 mV |
+|---|---|---|---|---|---|---|---|
+| bus below tap, t4 rises | 11.05 ns | 10.80 ns | 10.27 ns | 9.84 ns | 9.38 ns | 8.75 ns | 8.18 ns |
+| bus above tap, t4 falls | decided high | 11.43 ns | 10.35 ns | 9.72 ns | 9.18 ns | 8.61 ns | 8.20 ns |
+
+At -1 mV the comparator decided against the overdrive, so its nominal offset in this bench is larger than 1 mV.
+
+![decision time](plots/decision_overdrive.png)
+
+## Encoder
+
+The encoder (logic/clare_encoder.sv) takes a majority of each decision and its two neighbours, with a 1 below comparator 1 and a 0 above comparator 7, and decodes the corrected thermometer through Gray to binary. capture loads the code register and, in a 7-bit shift register, the raw decisions, which clk then shifts out on tdo while test_en is high, comparator 7 first. capture wins over shift. rst_n clears both registers without a clock.
+
+Its testbench (logic/clare_encoder_tb.sv) captures all 128 values of t and compares the code with a reference model that votes by summing each bit with its neighbours and counts the ones. Where the vote leaves a clean thermometer (68 inputs) the code must match exactly. Every single bubble (36 inputs) must also read within one of each clean code next to it. The bench shifts three patterns out on tdo and checks the order, that code holds while shifting, that a clock with test_en low does not shift, and that capture wins over shift. The reset test (logic/clare_encoder_reset_tb.sv) holds rst_n low with every input unknown and clk still, then running through 0, 1 and unknown, and releases it with the inputs still unknown, counting unknown output bits at five points.
+
+The flow script (flow/run_flow.sh) runs the stock OpenROAD flow on the kit's 1.2 V cells with a 20 ns clock and both the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in repair. Inputs and outputs take a fifth of the period each. OpenSTA then times the routed netlist with its parasitics at each corner alone with a 5 % derate on cell and net delays (early 0.95, late 1.05). The flow's own LVS is not run, because it fails as installed. The core is 60 x 60 um, wider than the 1100 um² of cells needs, because the power grid's TopMetal straps do not fit in a smaller one.
+
+| figure | limit | result |
+|---|---|---|
+| testbench failures | 0 | 0 |
+| testbench checks | 128 at least | 363 |
+| unknown outputs after reset | 0 | 0 |
+| routing violations after detailed route | 0 | 0 |
+| worst slack at the slow corner, 5 % derate | 0 ns at least | 0.46 ns (hold; setup 14.9 ns) |
+| worst slack at the fast corner, 5 % derate | 0 ns at least | 0.19 ns (hold; setup 15.5 ns) |
+| vdd_d current at 50 MHz, estimate from the typical Liberty | | 27.0 uA |
+
+The current is OpenSTA's report_power on the routed netlist at 1.2 V with clk running at 50 MHz and capture and t toggling once in 10,000 cycles, so it is an estimate, not a simulation. The ten flops' clock pins take 25 uW of its 32 uW and the clock tree 7 uW. It is about twice the plan's 13 uA, and with the 34 uA of the analog channel the total stays well inside 120 uA. clk only needs to run for capture and test-mode shifting, and the figure assumes it runs all the time.
+
+Inputs with two or more bubbles left after the vote (60 of the 128) are only checked for a known code. The Gray decode gives them codes that can be far from the count of ones (0001100 reads 7, 1100111 reads 0, t[6:0] written comparator 7 first). Such a pattern needs a comparator to decide wrongly with its tap 120 mV or more from the bus, far beyond the comparators' 3.3 mV offset sigma.
 
 ## Layout
 
@@ -93,7 +195,7 @@ The floorplan was extracted once with coupling (`make coupling`, Magic with the 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml, extracted comparator, ladder and shifter, commit a40cb56). Every row holds but one.
+`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml, extracted comparator, ladder and shifter, commit b182495). Every row holds.
 
 | bench | slow, -20 C, 3.6 V, vdd_d 1.08 V | fast, 85 C, 2.7 V, vdd_d 1.32 V | ss with res, cap bcs (85 C / -20 C) | ff with res, cap wcs, -20 C |
 |---|---|---|---|---|
@@ -101,24 +203,25 @@ The floorplan was extracted once with coupling (`make coupling`, Magic with the 
 | ia_step settling | 2.56 us | 1.84 us | 1.84 / 1.78 us | 2.56 us |
 | ia_step copy ratio | 0.99903 | 0.99907 | 0.99909 / 0.99891 | 0.99901 |
 | ladder_taps tap error | 1.34 mV | 2.84 mV | 2.84 / 2.23 mV | 1.34 mV |
-| comp_decision decision time | 6.69 ns | 6.39 ns | 7.84 / 7.11 ns | 5.39 ns |
-| comp_offset integration gain | 4.75 | **3.88** | 4.22 / 4.38 | 4.11 |
+| comp_decision decision time | 9.28 ns | 8.27 ns | 10.57 / 9.75 ns | 8.16 ns |
+| comp_decision decisions lost | 0 | 0 | 0 / 0 | 0 |
+| comp_offset integration gain | 5.32 | 4.21 | 4.60 / 4.85 | 4.53 |
 | mux_ron on resistance | 0.65 kOhm | 1.52 kOhm | 2.35 / 1.86 kOhm | 0.54 kOhm |
 | lvlup delay | 2.44 ns | 2.01 ns | 3.00 / 2.67 ns | 1.36 ns |
 
-The integration gain misses its 4 at the fast, hot, low-supply crossing, where gm/ID of the pair and the latch threshold are both lowest. The offset it protects is 3.56 mV sigma there over 30 samples, against 10 mV. The miss is listed on signoff/pending and described in doc/failures.md.
+The integration gain is lowest at the fast, hot, low-supply crossing, where gm/ID of the pair and the latch threshold are both lowest. With 10 uA tails it was 3.88 there, below its 4, and the tails now run at 7.1 uA (doc/failures.md).
 
 ## Device stress
 
-`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit a40cb56). On the extracted netlists 205 of 416 device fingers exceed 3.3 V, up to 4.02 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached.
+`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit b182495). On the extracted netlists 207 of 416 device fingers exceed 3.3 V, up to 4.00 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached.
 
 | device | type | largest | corner |
 |---|---|---|---|
-| xcomp1..7.xnor_clear_d | pmos | \|VDS\| 4.06 V | ss_cold |
-| xstrobe.xbuf_n | nmos | \|VGD\| 4.01 V | ff_cold |
+| xcomp1..7.xnor_clear_d | pmos | \|VDS\| 4.04 V | ss_cold |
 | xstrobe.xbuf_p | pmos | \|VGS\| 4.01 V | ff_cold |
 | xstrobe.xload | pmos | \|VDS\| 4.01 V | ff_cold |
 | xstrobe.xload_b | pmos | \|VGS\| 4.01 V | ff_cold |
+| xstrobe.xbuf_n | nmos | \|VGD\| 4.01 V | ff_cold |
 | xcomp1..7.xswitch | pmos | \|VGD\| 3.90 V | ss_cold |
 | xcomp1..7.xrst_p | pmos | \|VDS\| 3.80 V | ff_cold |
 | xcomp1..7.xreset_n | nmos | \|VGS\| 3.77 V | ff_cold |
@@ -127,60 +230,62 @@ The integration gain misses its 4 at the fast, hot, low-supply crossing, where g
 | xcomp1..7.xdetect_np | pmos | \|VDS\| 3.73 V | ss_cold |
 | xcomp1..7.xset_p | pmos | \|VGS\| 3.73 V | ss_cold |
 | xcomp1..7.xset_n | nmos | \|VGD\| 3.72 V | ss_cold |
-| xcomp1..7.xclear_n | nmos | \|VGD\| 3.71 V | ss_cold |
 | xcomp1..7.xclear_p | pmos | \|VGS\| 3.71 V | ss_cold |
 | xcomp1..7.xdetect_pp | pmos | \|VDS\| 3.71 V | ss_cold |
 | xstrobe.xoutb_n | nmos | \|VDS\| 3.71 V | ss_cold |
+| xcomp1..7.xclear_n | nmos | \|VGD\| 3.70 V | ss_cold |
 | xstrobe.xdummy_n | nmos | \|VGS\| 3.70 V | ff_cold |
-| xstrobe.xdummy_p | pmos | \|VGD\| 3.70 V | ff_cold |
 | xstrobe.xpull_b | nmos | \|VDS\| 3.70 V | ff_cold |
-| xcomp1..7.xdetect_pn | nmos | \|VDS\| 3.68 V | ss_cold |
-| xcomp1..7.xnor_set_d | pmos | \|VGS\| 3.68 V | ss_cold |
+| xstrobe.xdummy_p | pmos | \|VGD\| 3.70 V | ff_cold |
+| xcomp1..7.xdetect_nn | nmos | \|VGD\| 3.68 V | ff_cold |
+| xcomp1..7.xdetect_pn | nmos | \|VGD\| 3.68 V | ff_cold |
 | xstrobe.xout_n | nmos | \|VDS\| 3.68 V | ss_cold |
-| xcomp1..7.xdetect_nn | nmos | \|VDS\| 3.67 V | ss_cold |
 | xstrobe.xoutb_p | pmos | \|VGD\| 3.67 V | ss_cold |
-| xstrobe.xout_p | pmos | \|VGD\| 3.66 V | ff_cold |
+| xcomp1..7.xnor_set_d | pmos | \|VGS\| 3.67 V | ss_cold |
 | xstrobe.xpre_n | nmos | \|VDS\| 3.66 V | ff_cold |
+| xstrobe.xout_p | pmos | \|VGD\| 3.66 V | ff_cold |
 | xstrobe.xpull | nmos | \|VDS\| 3.65 V | ss_cold |
+| xstrobe.xpre_p | pmos | \|VGD\| 3.64 V | ff_cold |
 | xcomp1..7.xnor_clear_b | nmos | \|VGS\| 3.64 V | ss_cold |
 | xcomp1..7.xnor_set_a | nmos | \|VDS\| 3.64 V | ss_cold |
 | xcomp1..7.xnor_set_b | nmos | \|VDS\| 3.64 V | ss_cold |
 | xcomp1..7.xout_n | nmos | \|VGS\| 3.64 V | ss_cold |
 | xcomp1..7.xout_p | pmos | \|VGD\| 3.64 V | ss_cold |
-| xstrobe.xpre_p | pmos | \|VGD\| 3.64 V | ff_cold |
 | xcomp1..7.xnor_clear_a | nmos | \|VGS\| 3.63 V | ss_cold |
 | xcomp1..7.xnor_clear_c | pmos | \|VGS\| 3.62 V | ss_cold |
 | xcomp1..7.xnor_set_c | pmos | \|VGS\| 3.61 V | ss_cold |
-| xtest.xbuf_n | nmos | \|VGS\| 3.60 V | ss_cold |
-| xtest.xbuf_p | pmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xdummy_n | nmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xdummy_p | pmos | \|VGS\| 3.60 V | ss_cold |
-| xtest.xload | pmos | \|VGS\| 3.60 V | ss_cold |
-| xtest.xload_b | pmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xout_n | nmos | \|VGS\| 3.60 V | ss_cold |
-| xtest.xout_p | pmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xoutb_n | nmos | \|VGD\| 3.60 V | ss_cold |
+| xtest.xoutb_n | nmos | \|VDS\| 3.60 V | ff_cold |
 | xtest.xoutb_p | pmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xpre_n | nmos | \|VGD\| 3.60 V | ss_cold |
-| xtest.xpre_p | pmos | \|VGS\| 3.60 V | ss_cold |
-| xtest.xpull | nmos | \|VGD\| 3.60 V | ss_cold |
+| xtest.xbuf_n | nmos | \|VGS\| 3.60 V | ff_cold |
+| xtest.xbuf_p | pmos | \|VGD\| 3.60 V | ff_cold |
+| xtest.xdummy_n | nmos | \|VGD\| 3.60 V | ff_cold |
+| xtest.xdummy_p | pmos | \|VGS\| 3.60 V | ff_cold |
+| xtest.xload | pmos | \|VGS\| 3.60 V | ff_cold |
+| xtest.xload_b | pmos | \|VGD\| 3.60 V | ff_cold |
+| xtest.xout_n | nmos | \|VGS\| 3.60 V | ff_cold |
+| xtest.xout_p | pmos | \|VGD\| 3.60 V | ff_cold |
+| xtest.xpre_n | nmos | \|VGD\| 3.60 V | ff_cold |
+| xtest.xpre_p | pmos | \|VGS\| 3.60 V | ff_cold |
+| xtest.xpull | nmos | \|VGD\| 3.60 V | ff_cold |
 
 ## Margin against a kit update
 
-The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit a40cb56, extracted comparator, 30 samples; the installed column is run clare-ci-2). The geometry dependency of that change is not modelled.
+The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit b182495, extracted comparator, 30 samples; the installed column is the mismatch record records-2026-12-24-b182495). The geometry dependency of that change is not modelled.
 
 | figure | installed kit | newer parameters | limit |
 |---|---|---|---|
-| comparator offset sigma T1 / T4 / T7, tt | 3.34 / 3.40 / 3.42 mV | 5.38 / 5.47 / 5.51 mV | 10 mV |
-| comparator offset sigma T1 / T4 / T7, ff_cold | 3.43 / 3.49 / 3.53 mV | 5.45 / 5.53 / 5.58 mV | 10 mV |
+| comparator offset sigma T1 / T4 / T7, tt | 3.26 / 3.31 / 3.32 mV | 5.28 / 5.36 / 5.40 mV | 10 mV |
+| comparator offset sigma T1 / T4 / T7, ff_cold | 3.33 / 3.39 / 3.42 mV | 5.36 / 5.43 / 5.46 mV | 10 mV |
 | amplifier output offset sigma, tt / ff_cold | 15.1 / 15.0 mV | 22.4 / 22.3 mV | 20 mV budget |
 
-With the newer parameters the comparator still meets its row and the stretch target. The amplifier offset passes its 20 mV budget, which is 2.7 sigma inside the 60 mV from a code centre to its trip points instead of 3.7 sigma.
+With the newer parameters the comparator still meets its row and the stretch target. The amplifier offset misses its 20 mV budget, which is a project row and not a limit of the specification. It would sit 2.7 sigma inside the 60 mV from a code centre to its trip points instead of 3.7 sigma.
 
 ## Limitations
 
 - The amplifier and the test mux are not drawn, so they are simulated from their schematics with estimated wire loads.
-- While strobe is low the comparator's common node has no defined level. Its start differs between comp_offset and the channel, which moves nominal trip points by 1.5 mV to 3.7 mV (doc/failures.md).
+- While strobe is low the comparator's common node has no defined level. Its start differs between comp_offset and the channel, which moves nominal trip points by 1.5 mV to 3.7 mV (doc/failures.md). The model bench starts its block simulation and its trip searches alike, from the channel's operating point.
 - The kit's DRC deck measures the wide-line spaces with shielding and can pass two wide lines that are too close. layout/rules.py measures them without shielding.
 - comp_offset places the other six comparators on the bus as two merged groups of three with scaled widths, to stay inside its CPU budget. On one seed that stand-in agreed with six real comparators within 0.4 mV.
-- The Python model, the encoder's testbench and its OpenROAD flow are not built yet. signoff/pending lists them.
+- ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise of its input pair.
+- The encoder's vdd_d current is an estimate from the kit's Liberty, because d_cosim draws no current.
+- Encoder inputs with two or more bubbles left after the vote are only checked for a known code (section Encoder).
