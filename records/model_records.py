@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Model records: the model bench's parameters and trip points at each corner, the code and
-the chance of a wrong code against tissue resistance, and the exact-code yield over
-mismatch draws. Also the channel's amplifier output at the code centres, from transistors."""
+"""Model records of make records, from the model bench's runs at each corner."""
 
 import argparse
 import dataclasses

@@ -170,6 +170,10 @@ class BenchHelpers(unittest.TestCase):
         with self.assertRaises(run.BenchError):
             run.read_operating_point(raw.replace("\t-2e-06\n", ""))
 
+    def test_nodesets_stay_inside_cells(self):
+        voltages = {"v(bus)": 0.76, "v(in3)": 0.88, "v(xcomp3.common)": 0.01, "v(xchan.bus)": 0.6}
+        self.assertEqual(run.inside_cells(voltages), {"v(xcomp3.common)": 0.01, "v(xchan.bus)": 0.6})
+
     def test_worst_distance_in_both_orders(self):
         worst, test, normal = run.worst_distance([1.0, 0.5], [0.01, 0.02], [1.003, 0.5], [0.01, 0.0201], 8.0)
         self.assertAlmostEqual(worst, 3e-3, places=12)

@@ -196,6 +196,7 @@ while step lt 6
   alter vown7 dc = $&level
   let attempt = 0
   while attempt lt 2
+    let finished = 0
     save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
     tran 0.1n 10n
     let last = length(time) - 1
@@ -272,6 +273,7 @@ while side lt 2
     alter vown7 dc = $&level
     let attempt = 0
     while attempt lt 2
+      let finished = 0
       save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
       tran 0.1n 10n
       let last = length(time) - 1
@@ -428,6 +430,7 @@ while mode lt 2
     alter vatest dc = $&level
     let attempt = 0
     while attempt lt 2
+      let finished = 0
       save v(xcomp1.sense_n) v(xcomp1.sense_p) v(xcomp2.sense_n) v(xcomp2.sense_p) v(xcomp3.sense_n) v(xcomp3.sense_p) v(xcomp4.sense_n) v(xcomp4.sense_p) v(xcomp5.sense_n) v(xcomp5.sense_p) v(xcomp6.sense_n) v(xcomp6.sense_p) v(xcomp7.sense_n) v(xcomp7.sense_p) v(strobe_hv)
       tran 0.1n $&stop_time
       let last = length(time) - 1

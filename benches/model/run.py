@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""CLARE model bench: block simulations at the corner, the model's trip points, and the
-transistor trip points of all seven comparators in both modes.
-
-Run by signoff as a command bench. Every simulation goes through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, in $SIGNOFF_DIR, one ngspice at a time.
-"""
+"""CLARE model bench, run by signoff as a command bench."""
 
 import dataclasses
 import json
@@ -85,6 +80,13 @@ def read_operating_point(raw_text):
             if name.startswith("v(") and "#" not in name}
 
 
+def inside_cells(voltages):
+    """Nodes inside subcircuits. The comparator deck switches its top-level nodes between
+    stiff sources and shared nets with 1 mOhm links, and a .nodeset that holds both ends of
+    such a link apart can stop the operating point."""
+    return {name: value for name, value in voltages.items() if "." in name}
+
+
 def first_line_and_body(deck):
     text = deck.read_text()
     title, _, body = text.partition("\n")
@@ -124,7 +126,7 @@ class Simulator:
             raise BenchError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
         return parse_figures(text)
 
-    def nodesets(self, name, deck, changes=((),), **options):
+    def nodesets(self, name, deck, changes=((),), inside_only=False, **options):
         """Operating points of the deck's circuit, one for each list of alter commands, written
         as .nodeset lines for its searches."""
         control = ["set num_threads=1", "set filetype=ascii"]
@@ -134,6 +136,8 @@ class Simulator:
         paths = []
         for index in range(len(changes)):
             voltages = read_operating_point((self.workdir / f"{name}_{index}.raw").read_text())
+            if inside_only:
+                voltages = inside_cells(voltages)
             path = self.workdir / f"{name}_{index}.inc"
             path.write_text("".join(f".nodeset {node}={value:.9g}\n" for node, value in voltages.items()))
             paths.append(path)
@@ -232,7 +236,7 @@ def main():
         ia = sim.run("ia", "ia.sp")
         output_resistance = one(ia, "ia_output_resistance")
         comp_params = [f".param r_out={output_resistance:.6g}"]
-        comp_nodeset, = sim.nodesets("comp_op", "comp.sp", params=comp_params)
+        comp_nodeset, = sim.nodesets("comp_op", "comp.sp", inside_only=True, params=comp_params)
         comp = sim.run("comp", "comp.sp", params=comp_params, nodeset=comp_nodeset)
         pair = sim.run("pair_noise", "pair_noise.sp")
         blocks, linearity, onset = blocks_from(ladder, ia, comp, pair)

@@ -82,6 +82,7 @@ while k lt 7
       * trapezoidal integration stalls and the other way round.
       let attempt = 0
       while attempt lt 2
+        let finished = 0
         save v(xchan.xcomp1.sense_n) v(xchan.xcomp1.sense_p) v(xchan.xcomp2.sense_n) v(xchan.xcomp2.sense_p) v(xchan.xcomp3.sense_n) v(xchan.xcomp3.sense_p) v(xchan.xcomp4.sense_n) v(xchan.xcomp4.sense_p) v(xchan.xcomp5.sense_n) v(xchan.xcomp5.sense_p) v(xchan.xcomp6.sense_n) v(xchan.xcomp6.sense_p) v(xchan.xcomp7.sense_n) v(xchan.xcomp7.sense_p)
         tran 0.1n 10n
         let last = length(time) - 1
