@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-2, the `.ci/run` of commit a95c10b described in the README.
+The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-3, the `.ci/run` of commit 88c3bdd described in the README.
 
 ## Codes
 
@@ -41,20 +41,23 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 | code at each code centre, nominal devices | exact | exact at all 8 centres | every corner, and at vref 1.188 V and 1.212 V | comparator, ladder, shifters extracted |
 | code in mismatch | within one code | exact in all 10 samples at all 8 centres | tt | comparator, ladder, shifters extracted |
 | code 3 at 47.5 kOhm with test_en falling 10 us before the strobe, atest at 0.3 V | exact | exact | every corner | comparator, ladder, shifters extracted |
-| latch offset sigma, untrimmed, T1 / T4 / T7 | 10 mV (6 mV stretch) | 3.43 / 3.49 / 3.53 mV | ff_cold, worst corner, 30 samples | extracted |
-| decision time at 5 mV overdrive, strobe pin to t | 20 ns | 7.75 ns | ss_hot | extracted |
+| latch offset sigma, untrimmed, T1 / T4 / T7 | 10 mV (6 mV stretch) | 3.33 / 3.39 / 3.42 mV | ff_cold, worst corner, 30 samples | extracted |
+| decision time at 5 mV overdrive, strobe pin to t | 20 ns | 10.35 ns | ss_hot | extracted |
+| model trip points against the transistors, both modes | 12 mV | 1.8 mV to 3.0 mV | every corner, 3.0 mV at ff_cold | model against comparator, ladder, shifters extracted |
+| model trip points against the code boundaries | 60 mV (project row) | 2.86 mV to 5.27 mV | every corner | model |
 | amplifier gain | 8 within 5 % | 7.996 to 8.013 | every corner | schematic |
 | amplifier settling to 30 mV | 10 us | 2.64 us | ss_hot, 100 kOhm | schematic |
 | amplifier CMRR at 1 kHz | 60 dB | 98.1 dB worst of 30 | tt | schematic |
 | follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic |
 | amplifier output offset sigma at 47.5 kOhm | 20 mV (budget) | 14.8 to 17.1 mV | ss_cold worst, 30 samples | schematic |
 | supply current from vdd, vdd_d and vref | 120 uA | 34.4 uA | tt, 3.3 V | comparator, ladder, shifters extracted |
-| comparator integration gain | 4 | 4.11 to 5.18 | every corner, nominal | extracted |
+| encoder current on vdd_d, clk at 50 MHz | | 27.0 uA, estimate from the typical Liberty | 1.2 V, 25 C | routed encoder |
+| comparator integration gain | 4 | 4.53 to 5.85 | every corner, nominal | extracted |
 | ladder tap error, vref through 500 Ohm | 7 mV | 2.23 mV | ff_cold | extracted |
 | mux on resistance, 0.2 V to 1.3 V | 5 kOhm | 2.35 kOhm | ss_hot | schematic |
 | level shifter delay | 5 ns | 3.00 ns (2.44 ns at slow, -20 C, 3.6 V, vdd_d 1.08 V) | ss_hot | extracted |
 
-The supply figure leaves out the encoder, which d_cosim runs without drawing current. An estimate from the kit's Liberty is still to be added.
+The supply row leaves out the encoder, which d_cosim runs without drawing current. enc_flow estimates its current from the kit's Liberty (section Encoder), and with it the channel draws about 61 uA.
 
 ## Design notes
 
@@ -62,7 +65,7 @@ The supply figure leaves out the encoder, which d_cosim runs without drawing cur
 
 **Ladder.** Thirty 10 kOhm rhigh units draw 4 uA from vref. The taps carry 0.43 pF each, a seventh of the bus capacitance, so that one comparator's kickback on its tap matches the kickback of seven on the bus. vref loading through its 500 Ohm moves the taps by up to 2.2 mV.
 
-**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 7.1 uA current source in series with the strobe switch, near gm/ID 12.9. The source is ten w = 2 um, l = 2 um units against the amplifier's 2.8/2 pbias diode. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.11 to 5.18 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
+**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 7.1 uA current source in series with the strobe switch, near gm/ID 12.9. The source is ten w = 2 um, l = 2 um units against the amplifier's 2.8/2 pbias diode. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.53 to 5.85 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
 
 **Test mux.** Two transmission gates select amp or atest, and C_bus (2.9 pF of MIM) sits on the comparator side, so the bus sees the same capacitance in both modes.
 
@@ -191,7 +194,7 @@ In the comparator the pair sits in an n-well of its own on common, with the MOS 
 
 ![clare_core](plots/clare_core.png)
 
-The floorplan was extracted once with coupling (`make coupling`, Magic with the kit's tech, flat). The bus couples less than 0.02 fF to strobe and strobe_b, against the 12 fF that moved every trip point by 12.7 mV in the design review. The capacitances that the floorplan adds beyond its cells are in clare_channel.sp with their source. `make coupling_shift` finds the trip points of comparators 1 and 7 through atest with and without the capacitors between nets, at tt. Both came out the same at the search's 0.1 mV resolution (1.1257 V and 0.40155 V, commit c3bf2ba). The floorplan does not place the two level shifters yet, so the strobe lines between them and the bank stay 20 fF estimates.
+The floorplan was extracted once with coupling (`make coupling`, Magic with the kit's tech, flat). The bus couples less than 0.02 fF to strobe and strobe_b, against the 12 fF that moved every trip point by 12.7 mV in the design review. The capacitances that the floorplan adds beyond its cells are in clare_channel.sp with their source. `make coupling_shift` finds the trip points of comparators 1 and 7 through atest with and without the capacitors between nets, at tt. Both came out the same at the search's 0.1 mV resolution (1.1263 V and 0.40265 V, commit 88c3bdd). The floorplan does not place the two level shifters yet, so the strobe lines between them and the bank stay 20 fF estimates.
 
 ## Crossings
 
@@ -287,5 +290,6 @@ With the newer parameters the comparator still meets its row and the stretch tar
 - The kit's DRC deck measures the wide-line spaces with shielding and can pass two wide lines that are too close. layout/rules.py measures them without shielding.
 - comp_offset places the other six comparators on the bus as two merged groups of three with scaled widths, to stay inside its CPU budget. On one seed that stand-in agreed with six real comparators within 0.4 mV.
 - ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise of its input pair.
+- At ss_cold, comp_offset and lvlup reach their operating point only through ngspice's transient fallback, which signoff notes in clare-ci-3. Their rows are met there, and the whole-channel benches, which carry 1 TOhm shunts, reach theirs directly.
 - The encoder's vdd_d current is an estimate from the kit's Liberty, because d_cosim draws no current.
 - Encoder inputs with two or more bubbles left after the vote are only checked for a known code (section Encoder).

@@ -64,6 +64,18 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Operating point at -20 C.** At ss_cold 21 of the 24 channel runs found no operating point and ngspice fell back to a transient one, and one more failed outright ("timestep too small"). The idle tail nodes of the seven comparators sit near 0 V with leakage of order 1e-24 A at -20 C, so the matrix is nearly singular. `rshunt=1e12` in the channel and supply benches (under 4 pA a node) fixed every run.
 
+## Model and its bench
+
+**Offsets against a stiff bus ran out of their window.** The first comparator block simulation held only the bus input on a stiff source and left the tap on the ladder. Every comparator then tripped more than 12.8 mV above its tap, because the pair's common node kicks the tap up through its 20 kOhm to 70 kOhm while the stiff bus does not move. The offsets are now taken between stiff sources on both inputs (0.5 mV to 1.3 mV), and the kickback of the real tap and the shared bus goes into the residue of each mode.
+
+**Model bench over its CPU ceiling.** With each transistor trip point bisected over 12.8 mV in 5 steps, the bench took 132 s of ngspice CPU at tt against 120 s, at about 1.3 s a decision in the whole channel, a quarter of it in the operating point. The operating points now start from .nodeset files that one run writes for both modes, and the searches take 3 steps over 4.8 mV around the model, with a wider search only for a trip in the outer steps. It takes 100 s to 103 s in CI (clare-ci-3).
+
+**Gear stalled on ibias at ff_cold.** One test-mode step stopped with "timestep too small" at 0.83 ns, before the strobe, on the node ibias. Trapezoidal integration passed the same step. The model's decks now use trapezoidal integration and run a stalled step again with Gear.
+
+**Operating point lost under the RG fault.** With one RG unit left out, one shared-bus run of the comparator deck found no operating point. The .nodeset file held both ends of the 1 mOhm links that switch each comparator between its stiff sources and the shared bus at different voltages. That deck's nodesets now cover only nodes inside the cells, and each attempt starts with no finished time, so a run that produced nothing can never reuse the last one's.
+
+**Chance of a wrong code stuck at 2e-9.** The first integration over the amplifier's offset stopped at 6 sigma and took one minus the chance of a right code, which left a floor near 2e-9 at 120 kOhm. The wrong side is now summed directly and the integration runs to 10 sigma.
+
 ## Logic and co-simulation
 
 **Comparisons inside `.control`.** `>` and `=` in a `let` are read as output redirection ("ambiguous output redirect"). The benches use `gt` and `eq`.
@@ -73,6 +85,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **Reset that never fired.** A testbench that declared `logic rst_n = 0` gave no negative edge, so the asynchronous reset never ran. rst_n is driven to 0 inside an initial block, which makes the x-to-0 edge.
 
 **Unknowns hidden by d_cosim.** Through the bridges an encoder with no reset still reads 0 V, not an undefined level. Reset unknowns are therefore checked in Icarus, not in the channel bench.
+
+**Floorplan too small for the grid.** The encoder's first floorplan, a 30 um core, stopped the flow at the power grid (PDN-0185), because the grid's TopMetal straps do not fit under about 54 um. The core is 60 um square.
 
 ## Benches and tools
 
@@ -85,3 +99,5 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **Mismatch parameters of a kit update.** With the newer sg13_hv mismatch parameters one ff_cold comparator sample stopped on its timestep at pbias. `reltol=1e-4` in the margin configuration fixed it, and the other samples' trip points did not change.
 
 **Scratch runs on the wrong kit.** ngspice started without `PDK=ihp-sg13g2` reads the OSDI paths of the default kit from `.spiceinit`. Scratch scripts export it.
+
+**Decision record voided at -1 mV.** The first decision-time record lost its whole run when comparator 4 decided against a -1 mV overdrive, because signoff voids a run whose measure fails while other lines use it. The record lists that measure in may_fail and writes the wrong decision as an outcome.
