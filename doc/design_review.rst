@@ -5,8 +5,7 @@ The plan was read by reviewers who had only the requirements and the plan. They 
 cases through it by hand and reported the faults they could show. A second reading of the plan
 and the specification added the cases C1 to C4, and a review of the design as landed added
 R10 to R14. Each row gives the failing case, its severity,
-the fix that went into the design (or the reason for none) and the run that covers it. Rows
-whose run is not built yet say so and stand on signoff/pending.
+the fix that went into the design (or the reason for none) and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +74,12 @@ whose run is not built yet say so and stand on signoff/pending.
      - The kickback residue differs between taps and between normal and test mode, by 3 mV
        to 6 mV at T1.
      - minor
-     - The model will carry the bus source impedance and give the trip points of both modes.
-       comp_offset already uses each tap's own network at T1, T4 and T7.
-     - The model bench is not built yet (listed on signoff/pending). It will find the trip
-       points of comparators 1 and 7 through the IA and through 1 kOhm plus the gate.
+     - The model carries the residue of each mode's bus source, from a block simulation of
+       the bank with the real taps and the shared bus. comp_offset uses each tap's own
+       network at T1, T4 and T7.
+     - The model bench finds the trip points of all seven comparators through the IA and
+       through 1 kOhm plus the gate (row model_trip_agreement, 1.8 mV to 3.0 mV in
+       clare-ci-3). The residues of the two modes differ by up to 13.5 mV.
    * - R8
      - A single bubble can move the Gray-decoded code by more than one (1110111 decodes to 0).
      - minor

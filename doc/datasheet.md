@@ -104,7 +104,7 @@ Run records-2026-12-24-b182495 (`make records` at commit b182495) gave, from the
 | ss_cold | 1.8 / 0.6 mV | 3.41 mV | 7.988 | 0.38 mV rms | 0.22 mV rms | 88 s |
 | ff_cold | 3.0 / 0.6 mV | 5.27 mV | 7.991 | 0.40 mV rms | 0.26 mV rms | 90 s |
 
-The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
+The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. In CI (clare-ci-3, 8 runs at once on 8 cores) it was 100 s to 103 s, and at ss_cold the three search decks reported 88.9 s of ngspice analysis time. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
 
 ![trip points](plots/trip_points.png)
 
