@@ -115,10 +115,15 @@ class Channel:
                    for k in TAPS)
 
     def decisions(self, tissue_ohm, amp_shift=0.0, comp_shifts=None):
-        amp = self.amp_for_tissue(tissue_ohm) + amp_shift
+        vin = STIMULUS_A * tissue_ohm + DOUBLE_LAYERS_V
+        amp = self.amp(vin) + amp_shift
         shifts = comp_shifts or [0.0] * 7
-        return [int(amp < self.trip_at_output(k, "normal", STIMULUS_A * tissue_ohm) + shifts[k])
-                for k in TAPS]
+        return [int(amp < self.trip_at_output(k, "normal", vin) + shifts[k]) for k in TAPS]
+
+    def spreads(self, sigmas):
+        """Sigma common to the bank (the amplifier's offset and noise), and each comparator's own."""
+        common = math.hypot(sigmas.ia_offset_v, self.b.ia_noise_v)
+        return common, [math.hypot(sigmas.comp_offset_v(k), self.b.comp_noise_v) for k in TAPS]
 
     def code(self, tissue_ohm, amp_shift=0.0, comp_shifts=None):
         return encode(self.decisions(tissue_ohm, amp_shift, comp_shifts))
@@ -133,9 +138,8 @@ class Channel:
         ideal = ideal_code(tissue_ohm)
         vin = STIMULUS_A * tissue_ohm + DOUBLE_LAYERS_V
         mean = self.amp(vin)
-        common = math.hypot(sigmas.ia_offset_v, self.b.ia_noise_v)
+        common, spreads = self.spreads(sigmas)
         margins = [self.trip_at_output(k, "normal", vin) - mean for k in TAPS]
-        spreads = [math.hypot(sigmas.comp_offset_v(k), self.b.comp_noise_v) for k in TAPS]
 
         # The wrong side is summed directly, so that small chances keep their digits. The
         # amplifier's term is cut at 10 sigma, so chances under about 1e-23 are not resolved.
@@ -158,8 +162,7 @@ class Channel:
     def exact_code_yield(self, tissue_ohm, sigmas, draws=1000, seed="clare-yield"):
         """Fraction of mismatch draws that read the ideal code, offsets and noise drawn alike."""
         rng = random.Random(seed)
-        common = math.hypot(sigmas.ia_offset_v, self.b.ia_noise_v)
-        spreads = [math.hypot(sigmas.comp_offset_v(k), self.b.comp_noise_v) for k in TAPS]
+        common, spreads = self.spreads(sigmas)
         ideal = ideal_code(tissue_ohm)
         good = 0
         for _ in range(draws):

@@ -35,7 +35,8 @@ class BenchError(Exception):
 
 
 def parse_figures(text):
-    """Lines "name = v1 v2 ..." from ngspice's echo, in order; an unreadable value fails."""
+    """Lines "name = v1 v2 ..." from ngspice's echo, in order. A line whose values do not
+    all read as numbers is left out, so a figure that a later step needs fails there."""
     figures = []
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -170,7 +171,6 @@ def blocks_from(ladder, ia, comp, pair):
     onset = sum(c[4] for c in comps) / 7
 
     output_resistance = one(ia, "ia_output_resistance")
-    gate_ohm = 0.0  # the test gate is simulated in the comparator block, not carried here
     blocks = clare_model.Blocks(
         vref_source_v=VREF_SOURCE_V,
         vref_resistance_ohm=VREF_RESISTANCE_OHM,
@@ -183,7 +183,8 @@ def blocks_from(ladder, ia, comp, pair):
         ia_output_resistance_ohm=output_resistance,
         comp_offset_v=tuple(c[1] for c in comps),
         residue_v={"normal": tuple(c[2] for c in comps), "test": tuple(c[3] for c in comps)},
-        bus_source_ohm={"normal": output_resistance, "test": TESTER_OHM + gate_ohm},
+        # the test gate's resistance is in the comparator block's mux, not carried here
+        bus_source_ohm={"normal": output_resistance, "test": TESTER_OHM},
         ia_noise_v=one(ia, "ia_noise"),
         # white density over an integration of length T has a bandwidth of 1/(2T)
         comp_noise_v=one(pair, "pair_noise_density") * (1 / (2 * onset)) ** 0.5,
@@ -205,8 +206,8 @@ def search_params(mode, centers, span, gain):
 
 
 def transistor_trips(figures):
-    if one(figures, "widened") < 0:
-        raise BenchError("trip search: no count of widened windows")
+    # the search must report how many windows it widened
+    one(figures, "widened")
     found = sorted(rows(figures, "trip", 2))
     if [int(t[0]) for t in found] != list(range(7)):
         raise BenchError("trip search: expected seven comparators")
