@@ -79,7 +79,7 @@ the fix that went into the design (or the reason for none) and the run that cove
        network at T1, T4 and T7.
      - The model bench finds the trip points of all seven comparators through the IA and
        through 1 kOhm plus the gate (row model_trip_agreement, 1.8 mV to 3.0 mV in
-       clare-ci-3). The residues of the two modes differ by up to 13.5 mV (run
+       clare-ci-4). The residues of the two modes differ by up to 13.5 mV (run
        records-2026-12-24-b182495).
    * - R8
      - A single bubble can move the Gray-decoded code by more than one (1110111 decodes to 0).

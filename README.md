@@ -17,31 +17,31 @@ The design, its ports and its budgets are described in doc/datasheet.md. The rev
 
 ## Results
 
-Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_core.toml in run `clare-ci-3`, the `.ci/run` of commit 88c3bdd in a fresh clone with an empty HOME on 2026-12-24 (8 cores). Both configurations end SIGNOFF PASS, and signoff/pending is empty. The comparator, the ladder and the level shifter are drawn and extracted, and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads.
+Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_core.toml in run `clare-ci-4`, the `.ci/run` of commit 7d37fe0 in a fresh clone with an empty HOME on 2026-12-24 (8 cores). Both configurations end SIGNOFF PASS, and signoff/pending is empty. The comparator, the ladder and the level shifter are drawn and extracted, and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads.
 
 | figure | specification limit | result | corner | view | run |
 |---|---|---|---|---|---|
-| DRC errors, clare_comp, clare_ladder, clare_lvlup | 0 | 0 | | extracted | clare-ci-3 |
-| LVS | match | match | | extracted | clare-ci-3 |
-| code at the 8 code centres, nominal devices | exact | exact | tt | comparator, ladder, shifters extracted | clare-ci-3 |
-| code at the 8 code centres, nominal devices | exact | exact | every corner | comparator, ladder, shifters extracted | clare-ci-3 |
-| code in 10 fixed-seed mismatch samples | within one code | exact | tt | comparator, ladder, shifters extracted | clare-ci-3 |
-| latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 3.42 mV | ff_cold | extracted | clare-ci-3 |
-| decision time at 5 mV overdrive | 20 ns | 10.35 ns | ss_hot | extracted | clare-ci-3 |
-| ladder tap error (project row) | 7 mV | 2.23 mV | ff_cold | extracted | clare-ci-3 |
-| amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-3 |
-| amplifier settling to 0.25 LSB | 10 us | 2.64 us | ss_hot | schematic | clare-ci-3 |
-| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-3 |
-| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic | clare-ci-3 |
-| amplifier output offset sigma (project row) | 20 mV | 17.1 mV | ss_cold | schematic | clare-ci-3 |
-| supply current from vdd, vdd_d and vref | 120 uA | 34.4 uA | tt, 3.3 V | comparator, ladder, shifters extracted | clare-ci-3 |
-| encoder current on vdd_d at 50 MHz, estimate | | 27.0 uA | typical Liberty, 1.2 V | routed netlist | clare-ci-3 |
-| model trip points against the transistors, both modes, all seven comparators | 12 mV | 3.0 mV | ff_cold | model against comparator, ladder, shifters extracted | clare-ci-3 |
-| model trip points against the code boundaries (project row) | 60 mV | 5.27 mV | ff_cold | model | clare-ci-3 |
-| encoder testbench failures, checks | 0, 128 at least | 0, 363 | | RTL | clare-ci-3 |
-| unknown encoder outputs after reset | 0 | 0 | | RTL | clare-ci-3 |
-| routing violations of the encoder | 0 | 0 | | routed | clare-ci-3 |
-| encoder slack with a 5 % derate, slow / fast Liberty | 0 ns at least | 0.46 / 0.19 ns | slow, fast | routed | clare-ci-3 |
+| DRC errors, clare_comp, clare_ladder, clare_lvlup | 0 | 0 | | extracted | clare-ci-4 |
+| LVS | match | match | | extracted | clare-ci-4 |
+| code at the 8 code centres, nominal devices | exact | exact | tt | comparator, ladder, shifters extracted | clare-ci-4 |
+| code at the 8 code centres, nominal devices | exact | exact | every corner | comparator, ladder, shifters extracted | clare-ci-4 |
+| code in 10 fixed-seed mismatch samples | within one code | exact | tt | comparator, ladder, shifters extracted | clare-ci-4 |
+| latch offset sigma, untrimmed, 30 samples | 10 mV (6 mV stretch) | 3.42 mV | ff_cold | extracted | clare-ci-4 |
+| decision time at 5 mV overdrive | 20 ns | 10.35 ns | ss_hot | extracted | clare-ci-4 |
+| ladder tap error (project row) | 7 mV | 2.23 mV | ff_cold | extracted | clare-ci-4 |
+| amplifier gain | 7.6 to 8.4 | 7.996 to 8.013 | every corner | schematic | clare-ci-4 |
+| amplifier settling to 0.25 LSB | 10 us | 2.64 us | ss_hot | schematic | clare-ci-4 |
+| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 98.1 dB | tt | schematic | clare-ci-4 |
+| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic | clare-ci-4 |
+| amplifier output offset sigma (project row) | 20 mV | 17.1 mV | ss_cold | schematic | clare-ci-4 |
+| supply current from vdd, vdd_d and vref | 120 uA | 34.4 uA | tt, 3.3 V | comparator, ladder, shifters extracted | clare-ci-4 |
+| encoder current on vdd_d at 50 MHz, estimate | | 27.0 uA | typical Liberty, 1.2 V | routed netlist | clare-ci-4 |
+| model trip points against the transistors, both modes, all seven comparators | 12 mV | 3.0 mV | ff_cold | model against comparator, ladder, shifters extracted | clare-ci-4 |
+| model trip points against the code boundaries (project row) | 60 mV | 5.27 mV | ff_cold | model | clare-ci-4 |
+| encoder testbench failures, checks | 0, 128 at least | 0, 363 | | RTL | clare-ci-4 |
+| unknown encoder outputs after reset | 0 | 0 | | RTL | clare-ci-4 |
+| routing violations of the encoder | 0 | 0 | | routed | clare-ci-4 |
+| encoder slack with a 5 % derate, slow / fast Liberty | 0 ns at least | 0.46 / 0.19 ns | slow, fast | routed | clare-ci-4 |
 
 The planted faults are all caught: a NAND hold latch in the comparator's schematic and layout (decision_hold), one RG unit left out of the amplifier (the model's boundary row, while the agreement row still holds), a bubble vote with one term lost (the encoder testbench), and a latch gate wired to the wrong sense node in the layout (LVS). The crossings, device stress, floorplan coupling, kit-update margin and the model's long records are outside CI, in the datasheet with the run that made them.
 
@@ -62,7 +62,7 @@ The planted faults are all caught: a NAND hold latch in the comparator's schemat
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice 45, Icarus Verilog, Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic and the IHP SG13G2 kit under PDK_ROOT. gdstk, klayout and matplotlib come from PyPI into build/venv, which the build makes from requirements.txt. signoff judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what the build uses and calls `make check` with an empty HOME.
 
-The CI run clare-ci-3 took 763 s, of which `signoff run` on clare.toml took 501 s for its rows and 192 s for its planted faults. One channel run at tt (47.5 kOhm) reports 10.3 s of ngspice analysis time in its log against a ceiling of 20 s, and one comp_offset run at tt 5.4 s of elapsed time against 10 s. The model bench's ngspice runs took 100 s to 103 s of CPU a corner against its ceiling of 120 s; at ss_cold its three search decks report 88.9 s of analysis time.
+The CI run clare-ci-4 took 753 s, of which `signoff run` on clare.toml took 494 s for its rows and 190 s for its planted faults. The benches' CPU times depend on how many runs share the machine. One channel run at tt (47.5 kOhm) reports 20.6 s of ngspice analysis time in its log, just over its ceiling of 20 s, for the 4,189 iterations that took 9.8 s in the record run records-2026-12-24-b182495, and its ten mismatch samples took 12.0 s to 15.5 s. One comp_offset run at tt took 6.6 s of elapsed time against 10 s. The model bench's ngspice runs took 93.8 s to 104.5 s of CPU a corner against its ceiling of 120 s. At ss_cold its three search decks report 84.5 s of analysis time.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-3, the `.ci/run` of commit 88c3bdd described in the README.
+The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-4, the `.ci/run` of commit 7d37fe0 described in the README.
 
 ## Codes
 
@@ -104,7 +104,7 @@ Run records-2026-12-24-b182495 (`make records` at commit b182495) gave, from the
 | ss_cold | 1.8 / 0.6 mV | 3.41 mV | 7.988 | 0.38 mV rms | 0.22 mV rms | 88 s |
 | ff_cold | 3.0 / 0.6 mV | 5.27 mV | 7.991 | 0.40 mV rms | 0.26 mV rms | 90 s |
 
-The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. In CI (clare-ci-3, 8 runs at once on 8 cores) it was 100 s to 103 s, and at ss_cold the three search decks reported 88.9 s of ngspice analysis time. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
+The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. In CI (clare-ci-4, 8 runs at once on 8 cores) it was 93.8 s to 104.5 s, and at ss_cold the three search decks reported 84.5 s of ngspice analysis time. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
 
 ![trip points](plots/trip_points.png)
 
@@ -290,6 +290,6 @@ With the newer parameters the comparator still meets its row and the stretch tar
 - The kit's DRC deck measures the wide-line spaces with shielding and can pass two wide lines that are too close. layout/rules.py measures them without shielding.
 - comp_offset places the other six comparators on the bus as two merged groups of three with scaled widths, to stay inside its CPU budget. On one seed that stand-in agreed with six real comparators within 0.4 mV.
 - ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise of its input pair.
-- At ss_cold, comp_offset and lvlup reach their operating point only through ngspice's transient fallback, which signoff notes in clare-ci-3. Their rows are met there, and the whole-channel benches, which carry 1 TOhm shunts, reach theirs directly.
+- At ss_cold, comp_offset and lvlup reach their operating point only through ngspice's transient fallback, which signoff notes in clare-ci-4. Their rows are met there, and the whole-channel benches, which carry 1 TOhm shunts, reach theirs directly.
 - The encoder's vdd_d current is an estimate from the kit's Liberty, because d_cosim draws no current.
 - Encoder inputs with two or more bubbles left after the vote are only checked for a known code (section Encoder).
