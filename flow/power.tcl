@@ -1,17 +1,11 @@
 # Power of the routed encoder from the typical Liberty
 
-foreach name {LIBERTY NETLIST SPEF SDC INPUT_ACTIVITY POWER_JSON} {
+foreach name {INPUT_ACTIVITY POWER_JSON} {
   if { ![info exists ::env($name)] } {
     error "power.tcl: $name is not set"
   }
 }
-
-read_liberty $::env(LIBERTY)
-read_verilog $::env(NETLIST)
-link_design clare_encoder
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(SPEF)
+source [file join [file dirname [info script]] load_design.tcl]
 
 # Activity
 # clk toggles every period from the SDC. The reset and the test enable hold still

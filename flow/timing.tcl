@@ -1,17 +1,11 @@
 # Timing of the routed encoder at one library corner, with on-chip variation
 
-foreach name {LIBERTY NETLIST SPEF SDC DERATE_PCT} {
+foreach name {DERATE_PCT} {
   if { ![info exists ::env($name)] } {
     error "timing.tcl: $name is not set"
   }
 }
-
-read_liberty $::env(LIBERTY)
-read_verilog $::env(NETLIST)
-link_design clare_encoder
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(SPEF)
+source [file join [file dirname [info script]] load_design.tcl]
 report_parasitic_annotation
 
 if { ![check_setup -verbose] } {

@@ -437,25 +437,25 @@ while mode lt 2
       let const.finished = time[last]
       if finished gt stop_time - 10p
         if index eq 0
-        let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
+          let split_wave = v(xcomp1.sense_n) - v(xcomp1.sense_p)
         end
         if index eq 1
-        let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
+          let split_wave = v(xcomp2.sense_n) - v(xcomp2.sense_p)
         end
         if index eq 2
-        let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
+          let split_wave = v(xcomp3.sense_n) - v(xcomp3.sense_p)
         end
         if index eq 3
-        let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
+          let split_wave = v(xcomp4.sense_n) - v(xcomp4.sense_p)
         end
         if index eq 4
-        let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
+          let split_wave = v(xcomp5.sense_n) - v(xcomp5.sense_p)
         end
         if index eq 5
-        let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
+          let split_wave = v(xcomp6.sense_n) - v(xcomp6.sense_p)
         end
         if index eq 6
-        let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
+          let split_wave = v(xcomp7.sense_n) - v(xcomp7.sense_p)
         end
         meas tran split_onset find split_wave at=$&at_time > /dev/null
         let const.split_now = split_onset
