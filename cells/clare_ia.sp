@@ -19,12 +19,12 @@ xmpb2 vcn  ibias vdd vdd sg13_hv_pmos w=4u l=6u
 xmpb3 ns   ibias vdd vdd sg13_hv_pmos w=4u l=6u
 * sinks' master, gm/ID 6.3 at 1 uA, l 16 um for matching, no cascode needed at Y
 xmns  ns   ns  vss vss sg13_hv_nmos w=4u l=16u
-* vcn diode, gm/ID 6.7 at 1 uA, sets about 0.2 V on every cascoded NMOS drain
+* vcn diode, gm/ID 6.9 at 1 uA, sets about 0.2 V on every cascoded NMOS drain
 xmnvc vcn vcn vss vss sg13_hv_nmos w=1.2u l=4u
-* NMOS master, gm/ID 13.6 at 1 uA with 0.19 V on its drain, wide-swing cascoded
+* NMOS master, gm/ID 13.8 at 1 uA with 0.19 V on its drain, wide-swing cascoded
 xmnb  nbd  nb  vss vss sg13_hv_nmos w=8u l=4u
 xmnbc nb   vcn nbd vss sg13_hv_nmos w=8u l=1u
-* vcp diode, gm/ID 4.5 at 1 uA, leaves 0.27 V across the fold mirror
+* vcp diode, gm/ID 4.4 at 1 uA, leaves 0.27 V across the fold mirror
 xmnp  npd  nb  vss vss sg13_hv_nmos w=8u l=4u
 xmnpc vcp  vcn npd vss sg13_hv_nmos w=8u l=1u
 xmpvc vcp  vcp vdd vdd sg13_hv_pmos w=1.5u l=4u
@@ -39,7 +39,7 @@ xcpb  pbias vdd cap_cmim w=25.8u l=25.8u
 * follower p
 * 7 uA into X, gm/ID 5.7 at l 6 um for matching, 1.7 V of headroom at 0.9 V input
 xmsp  x_p  ibias vdd vdd sg13_hv_pmos w=28u l=6u
-* follower, bulk at its source, gm/ID 17.6 at 2 uA, wide for a small VSG at 1.4 V input
+* follower, bulk at its source, gm/ID 17.8 at 2 uA, wide for a small VSG at 1.4 V input
 xmfp  y_p  vin_p x_p x_p sg13_hv_pmos w=60u l=2u
 * 2 uA sink, gm/ID 6.3 at l 16 um, matched to its master
 xmkp  y_p  ns  vss vss sg13_hv_nmos w=8u l=16u
@@ -65,7 +65,7 @@ xmcnc amp  vcn cn  vss sg13_hv_nmos w=64u l=2u
 * side p copy into the fold, same size and drain voltage as its shunt
 xmcp  cp   g_p vss vss sg13_hv_nmos w=64u l=6u
 xmcpc fin  vcn cp  vss sg13_hv_nmos w=64u l=2u
-* fold mirror, gm/ID 9.2 at 4.8 uA with 0.27 V on both sides, cascodes at gm/ID 15.6
+* fold mirror, gm/ID 9.3 at 4.8 uA with 0.27 V on both sides, cascodes at gm/ID 15.5
 xmfa  fa   fin vdd vdd sg13_hv_pmos w=40u l=4u
 xmfac fin  vcp fa  vdd sg13_hv_pmos w=40u l=1u
 xmfb  fb   fin vdd vdd sg13_hv_pmos w=40u l=4u
