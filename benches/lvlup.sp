@@ -51,17 +51,21 @@ cload7 t7 0 5f
 .control
 set num_threads=1
 setplot const
-let delays = vector(4)
+let delays = vector(8)
 let switch_errors = 0
 let failed = 0
 let rise_in = -1
 let fall_in = -1
 let out_rise = -1
 let out_fall = -1
+let outb_rise = -1
+let outb_fall = -1
 let levels = vector(6)
 let state = 0
 let delay_rise = 0
 let delay_fall = 0
+let delay_b_rise = 0
+let delay_b_fall = 0
 while state lt 2
   alterparam start_up = $&state
   reset
@@ -70,6 +74,8 @@ while state lt 2
   let const.fall_in = -1
   let const.out_rise = -1
   let const.out_fall = -1
+  let const.outb_rise = -1
+  let const.outb_fall = -1
   tran 50p 40n
 
   * in to out, both at half their supply
@@ -77,6 +83,10 @@ while state lt 2
   meas tran fall_in when v(strobe_in)=half_vdd_d fall=1 > /dev/null
   meas tran out_rise when v(strobe)=half_vdd rise=1 from=$&rise_in > /dev/null
   meas tran out_fall when v(strobe)=half_vdd fall=1 from=$&fall_in > /dev/null
+
+  * strobe_b switches the tails, so its edges are timed too
+  meas tran outb_fall when v(strobe_b)=half_vdd fall=1 from=$&rise_in > /dev/null
+  meas tran outb_rise when v(strobe_b)=half_vdd rise=1 from=$&fall_in > /dev/null
 
   * levels before the first edge (4.5 ns), while in is high (20 ns) and after (39 ns)
   meas tran out_start find v(strobe) at=4.5n > /dev/null
@@ -93,14 +103,18 @@ while state lt 2
   let const.levels[5] = outb_end
   let const.delay_rise = (out_rise - rise_in) * 1e9
   let const.delay_fall = (out_fall - fall_in) * 1e9
+  let const.delay_b_fall = (outb_fall - rise_in) * 1e9
+  let const.delay_b_rise = (outb_rise - fall_in) * 1e9
   destroy all
 
-  if (rise_in lt 0) | (fall_in lt 0) | (out_rise lt 0) | (out_fall lt 0)
-    echo "error: out did not follow in from power-up state $&state"
+  if (rise_in lt 0) | (fall_in lt 0) | (out_rise lt 0) | (out_fall lt 0) | (outb_rise lt 0) | (outb_fall lt 0)
+    echo "error: out or out_b did not follow in from power-up state $&state"
     let failed = 1
   end
-  let delays[2 * state] = delay_rise
-  let delays[2 * state + 1] = delay_fall
+  let delays[4 * state] = delay_rise
+  let delays[4 * state + 1] = delay_fall
+  let delays[4 * state + 2] = delay_b_fall
+  let delays[4 * state + 3] = delay_b_rise
   let switch_errors = switch_errors + (levels[0] gt low_level) + (levels[1] lt high_level)
   let switch_errors = switch_errors + (levels[2] lt high_level) + (levels[3] gt low_level)
   let switch_errors = switch_errors + (levels[4] gt low_level) + (levels[5] lt high_level)
@@ -109,7 +123,7 @@ end
 
 if failed eq 0
   let index = 0
-  while index lt 4
+  while index lt 8
     let value = delays[index]
     echo "delay_ns = $&value"
     let index = index + 1
