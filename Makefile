@@ -53,8 +53,8 @@ rules: layout
 coupling: layout
 	$(VENV_PYTHON) layout/coupling.py build/layout/clare_core.gds --out build/coupling
 
-# whole channel at tt, one run for each code centre
-demo: logic
+# whole channel at tt, one run for each code centre, on the drawn cells' extraction
+demo: logic layout
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/clare.toml channel --corner tt --samples 0 --at vref_v=1.2 -j $(JOBS) > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
 	@printf '%-14s %-12s %s\n' 'tissue (Ohm)' 'amp (V)' code
