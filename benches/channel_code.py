@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Code error of one channel run: reads the captured code bits from the deck's log."""
+"""Code error of one channel run, from the deck's log, once every decision is shown to come from the strobe."""
 
 import os
 import re
@@ -46,6 +46,27 @@ def read_figures(text, names):
     return found
 
 
+def decision_faults(text, rtissue, supply):
+    """Each comparator starts opposite to its decision, so each must change while the strobe is high and then hold."""
+    names = [f"d{k}_{when}_v" for when in ("before", "during", "after") for k in range(1, 8)]
+    figures = read_figures(text, names)
+    faults = []
+    for k, boundary in enumerate(BOUNDARIES, start=1):
+        decision = int(rtissue > boundary)
+        try:
+            before, during, after = (logic_level(figures[f"d{k}_{when}_v"], supply) for when in ("before", "during", "after"))
+        except ValueError as problem:
+            faults.append(f"d{k}: {problem}")
+            continue
+        if before == decision:
+            faults.append(f"d{k} was already {decision} before the strobe")
+        elif during != decision:
+            faults.append(f"d{k} stayed at {before} through the strobe, where it must decide {decision}")
+        elif after != decision:
+            faults.append(f"d{k} lost its decision {decision} when the strobe fell")
+    return faults
+
+
 def code_error(text, rtissue, supply):
     figures = read_figures(text, ["code0_v", "code1_v", "code2_v"])
     code = sum(logic_level(figures[f"code{bit}_v"], supply) << bit for bit in range(3))
@@ -56,9 +77,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     rtissue = spice_number(os.environ["SIGNOFF_RTISSUE"])
     supply = float(os.environ["SIGNOFF_VDD_D"])
-    code, error = code_error((folder / "run.log").read_text(), rtissue, supply)
+    text = (folder / "run.log").read_text()
+    faults = decision_faults(text, rtissue, supply)
+    code, error = code_error(text, rtissue, supply)
     print(f"code = {code}")
-    print(f"code_err = {error}")
+
+    # A code without its decisions gets no code_err, so that its rows fail as the circuit's
+    # own failure. An unreadable log is a broken run and exits non-zero.
+    for fault in faults:
+        print(f"no decision: {fault}")
+    if not faults:
+        print(f"code_err = {error}")
 
 
 if __name__ == "__main__":
