@@ -62,7 +62,7 @@ done
 export NETLIST=$results/6_final.v SPEF=$results/6_final.spef SDC=$root/flow/clare_encoder.sdc
 for corner in slow fast; do
   lib_variable=${corner}_lib
-  LIBERTY=${!lib_variable} DERATE_PCT=$derate_pct \
+  LIBERTY=${!lib_variable} DERATE_PCT=$derate_pct DERATED_SDC=$work/timing_$corner.sdc \
     sta -no_init -no_splash -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
     || fail "timing at the $corner corner failed, see $work/timing_$corner.log"
 done
@@ -78,5 +78,6 @@ python3 "$root/flow/figures.py" \
   --drc-report "$work/reports/ihp-sg13g2/clare_encoder/base/5_route_drc.rpt" \
   --route-log "$work/logs/ihp-sg13g2/clare_encoder/base/5_2_route.log" \
   --timing "slow=$work/timing_slow.log" --timing "fast=$work/timing_fast.log" \
+  --sdc "slow=$work/timing_slow.sdc" --sdc "fast=$work/timing_fast.sdc" \
   --power "$work/power.json" --power-liberty "$typical_lib"
 echo "flow_seconds = $flow_seconds"
