@@ -146,10 +146,32 @@ def wide_space(layout, top, rule):
     if wide.is_empty():
         return Result(f"{rule.name}_space_um", None, limit, False, "no wide line")
     pairs = metal.separation_check(wide, to_dbu(search), False, db.Metrics.Euclidian, None, to_dbu(rule.run) + 1, None, False)
-    if pairs.is_empty():
+    spaces = [pair.distance() for pair in pairs.each()]
+    spaces += neighbour_spaces(metal, wide, to_dbu(search), to_dbu(rule.run))
+    if not spaces:
         return Result(f"{rule.name}_space_um", None, limit, False, f"nothing within {search:g}")
-    least = min(pair.distance() for pair in pairs.each()) * layout.dbu
+    least = min(spaces) * layout.dbu
     return Result(f"{rule.name}_space_um", least, limit, least < rule.space - 1e-9)
+
+
+def neighbour_spaces(metal, wide, search, run):
+    """Least space to each other polygon that runs beside a wide part for longer than run (all in dbu).
+
+    The run is the length of the wide part's outline that the neighbour faces within the search
+    distance, taken whole. Edge by edge, a line with via pads that reach in closer than the rule
+    is cut into short pieces, none of which runs long enough to count."""
+    spaces = []
+    for piece in wide.each():
+        own = db.Region(piece)
+        for polygon in metal.not_interacting(own).interacting(own.sized(search)).each():
+            neighbour = db.Region(polygon)
+            facing = neighbour.separation_check(own, search, False, db.Metrics.Projection, None, None, None, False)
+            outline = db.Edges([pair.second for pair in facing.each()]).merged()
+            if max((edge.length() for edge in outline.each()), default=0) <= run:
+                continue
+            near = neighbour.separation_check(own, search, False, db.Metrics.Euclidian, None, None, None, False)
+            spaces += [pair.distance() for pair in near.each()]
+    return spaces
 
 
 def measure(path):

@@ -18,6 +18,7 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
 
@@ -144,6 +145,25 @@ class WideSpace(Case):
         second = self.space([far, near, wide], "m1_e_space_um")
         self.assertAlmostEqual(first.value, 0.3, places=4)
         self.assertAlmostEqual(second.value, 0.3, places=4)
+
+    def test_line_with_via_pads(self):
+        # A 0.2 um line 0.26 um from the wide one, with 0.29 um pads every 0.9 um that come to
+        # 0.215 um. Each pad's edge runs 0.29 um and each stretch of line keeps 0.26 um, so
+        # only the run of the whole neighbour shows the short space.
+        def padded(length):
+            pads = [(METAL2, (0.715, y, 1.005, y + 0.29)) for y in (0.2 + 0.9 * n for n in range(6)) if y + 0.29 <= length]
+            return [(METAL2, (0, 0, 0.5, 5)), (METAL2, (0.76, 0, 0.96, length))] + pads
+
+        long = self.space(padded(5), "m2_e_space_um")
+        short = self.space(padded(0.9), "m2_e_space_um")
+        self.assertAlmostEqual(long.value, 0.215, places=4)
+        self.assertTrue(long.broken)
+        self.assertFalse(short.broken)
+
+    def test_pads_alone_are_not_a_run(self):
+        pads = [(METAL2, (0.715, y, 1.005, y + 0.29)) for y in (0.2 + 0.9 * n for n in range(6))]
+        result = self.space([(METAL2, (0, 0, 0.5, 5))] + pads, "m2_e_space_um")
+        self.assertFalse(result.broken)
 
     def test_metal1_very_wide(self):
         inside = self.space([(METAL1, (0, 0, 10.5, 12)), (METAL1, (11.11, 0, 21.61, 12))], "m1_f_space_um")
