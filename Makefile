@@ -27,9 +27,33 @@ logic:
 	$(MAKE) -C logic
 
 # encoder placed and routed by the stock OpenROAD flow, with its timing and supply current
-.PHONY: flow
-flow:
-	flow/run_flow.sh build/flow
+.PHONY: flow encoder encoder_pins
+FLOW_SOURCES := logic/clare_encoder.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) flow/run_flow.sh flow/figures.py
+ROUTED := build/flow/results/ihp-sg13g2/clare_encoder/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+TYPICAL_LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+ROUTED_SPICE = $(PYTHON) flow/routed_spice.py --verilog $(ROUTED)/6_final.v --spef $(ROUTED)/6_final.spef \
+	--cells $(STDCELL_SPICE) --liberty $(TYPICAL_LIBERTY)
+
+build/flow/figures.txt: $(FLOW_SOURCES)
+	@mkdir -p build
+	flow/run_flow.sh build/flow > build/flow.figures
+	mv build/flow.figures $@
+
+flow: build/flow/figures.txt
+	@cat $<
+
+# The routed encoder as transistors for the supply bench. The channel benches load d1 to d7
+# with its pins from benches/encoder_pins.inc, which must match the routed netlist.
+encoder: build/encoder/clare_encoder.sp
+
+build/encoder/clare_encoder.sp: build/flow/figures.txt flow/routed_spice.py
+	$(ROUTED_SPICE) --subcircuit $@ --pin-loads build/encoder/encoder_pins.inc
+	@cmp -s build/encoder/encoder_pins.inc benches/encoder_pins.inc \
+	  || { echo "benches/encoder_pins.inc is not the routed encoder's: make encoder_pins"; rm -f $@; exit 1; }
+
+encoder_pins: build/flow/figures.txt
+	$(ROUTED_SPICE) --pin-loads benches/encoder_pins.inc
 
 # drawn core, build/layout/*.gds
 DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
@@ -64,7 +88,7 @@ demo: logic
 test: venv
 	$(VENV_PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-check: all test rules
+check: all test rules encoder
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

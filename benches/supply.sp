@@ -1,7 +1,7 @@
-CLARE supply current over one whole biphasic measurement at 92.5 kOhm, after a supply ramp
+CLARE supply current over one whole biphasic measurement at 92.5 kOhm, after a supply ramp, with the routed encoder as transistors
 .include ../cells/clare_channel.sp
 .include channel_fixture.inc
-.include encoder_cosim.inc
+.include ../build/encoder/clare_encoder.sp
 .param rtissue=92.5k vref_v=1.2
 
 * bias current into the channel
@@ -14,6 +14,15 @@ rdd vdd_src vdd 1
 vdd_d vdd_d_src 0 pwl(0 0 5u {vdd_d})
 rdd_d vdd_d_src vdd_d 1
 
+* encoder from the flow, its outputs into the next stage's pins (the load of its constraints)
+* venc only reads the encoder's share of vdd_d.
+venc vdd_d vdd_enc 0
+xenc clk rst_n capture test_en d7 d6 d5 d4 d3 d2 d1 code2 code1 code0 tdo vdd_enc 0 clare_encoder
+cload_code2 code2 0 5f
+cload_code1 code1 0 5f
+cload_code0 code0 0 5f
+cload_tdo tdo 0 5f
+
 * phase one from 20 us, phase two from 40 us
 istim 0 vin_p pwl(0 0 20u 0 20.1u 1u 40u 1u 40.1u -1u 60u -1u 60.1u 0)
 
@@ -24,26 +33,36 @@ vrst rst_src 0 pwl(0 0 6u 0 6.001u {vdd_d})
 rrst rst_src rst_n 1k
 vcapture capture_src 0 pwl(0 0 30.08u 0 30.081u {vdd_d} 30.10u {vdd_d} 30.101u 0)
 rcapture capture_src capture 1k
-vclk clk_src 0 pwl(0 0 30.09u 0 30.091u {vdd_d} 30.10u {vdd_d} 30.101u 0 30.11u 0 30.111u {vdd_d} 30.12u {vdd_d} 30.121u 0)
+
+* clk at 50 MHz from 1 us before the measurement to its end, rising at 30.091 us inside capture
+vclk clk_src 0 pulse(0 {vdd_d} 19.011u 1n 1n 9n 20n)
 rclk clk_src clk 1k
 
 * At -20 C the comparators' idle tail nodes leak too little for a plain operating point,
 * and ngspice fell back to a transient one. A 1 TOhm shunt on each node (under 4 pA) fixes it.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Trapezoidal steps: with the encoder's cells on the supply, gear stopped on its timestep
+* 1.5 us into the ramp, where the comparators' hold latches snap to their power-up state.
+.option reltol=1e-4 rshunt=1e12
 .control
 tran 10n 60.2u uic
 meas tran i_vdd avg i(vdd) from=20u to=60u
 meas tran i_vdd_d avg i(vdd_d) from=20u to=60u
 meas tran i_vref avg i(vref) from=20u to=60u
+meas tran i_enc avg i(venc) from=20u to=60u
 meas tran amp_start find v(xchan.amp) at=19.9u
+meas tran code0_v find v(code0) at=30.2u
+meas tran code1_v find v(code1) at=30.2u
+meas tran code2_v find v(code2) at=30.2u
 let idd_ua = -(i_vdd + i_vdd_d + i_vref) * 1e6
 let vdd_ua = -i_vdd * 1e6
 let vdd_d_ua = -i_vdd_d * 1e6
 let vref_ua = -i_vref * 1e6
+let enc_ua = i_enc * 1e6
 echo "idd_ua = $&idd_ua"
 echo "vdd_ua = $&vdd_ua"
 echo "vdd_d_ua = $&vdd_d_ua"
 echo "vref_ua = $&vref_ua"
+echo "enc_ua = $&enc_ua"
 rusage all
 .endc
 .end
