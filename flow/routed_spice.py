@@ -109,19 +109,27 @@ def read_liberty_pins(text):
     scale = float(unit[1]) * FARADS[unit[2].lower()]
     cells = {}
     for match in re.finditer(r"(?m)^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text):
-        depth, position = 1, match.end()
-        while depth and position < len(text):
-            depth += {"{": 1, "}": -1}.get(text[position], 0)
-            position += 1
-        body = text[match.end():position]
+        body = group_body(text, match.end())
         pins = {}
         for pin in re.finditer(r"(?m)^\s*pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
-            head = body[pin.end():pin.end() + 400]
-            direction = re.search(r"direction\s*:\s*\"?(\w+)\"?\s*;", head)
-            capacitance = re.search(rf"(?m)^\s*capacitance\s*:\s*({NUMBER})\s*;", head)
+            # the pin's own attributes, ahead of its timing and power groups
+            own = re.split(r"\{", group_body(body, pin.end()), maxsplit=1)[0]
+            direction = re.search(r"direction\s*:\s*\"?(\w+)\"?\s*;", own)
+            capacitance = re.search(rf"(?m)^\s*capacitance\s*:\s*({NUMBER})\s*;", own)
             pins[pin[1]] = (direction[1] if direction else None, float(capacitance[1]) * scale if capacitance else None)
         cells[match[1]] = pins
     return cells
+
+
+def group_body(text, start):
+    """The text of a Liberty group from just inside its opening brace to its closing one."""
+    depth, position = 1, start
+    while depth and position < len(text):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+    if depth:
+        raise NetlistError("a Liberty group is not closed")
+    return text[start:position - 1]
 
 
 # Netlist
