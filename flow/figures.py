@@ -133,7 +133,7 @@ def derate_factors(sdc, source):
 
 
 def derate_margin(factors):
-    """Smallest margin in percent: 1 - early or late - 1, over cell and net delays."""
+    """Smallest margin in percent over cell and net delays: one less the early factor, or the late factor less one."""
     margins = [1.0 - factor if side == "early" else factor - 1.0 for (_, side), factor in factors.items()]
     return round(100.0 * min(margins), 6)
 
