@@ -1,12 +1,10 @@
 `timescale 1ns/1ps
 
 // Turns the seven comparator decisions into the 3-bit tissue code. A majority
-// of each bit and its two neighbours removes single bubbles, and the code is
-// the number of corrected decisions that are high: the level of a clean
-// thermometer, and a code inside the range of the decisions where two or more
-// bubbles survive the vote. On capture the code register takes the code and
-// the shift register takes the raw decisions, which test_en then shifts out
-// on tdo, comparator 7 first.
+// of each bit and its two neighbours removes single bubbles, and the corrected
+// thermometer is decoded through Gray to binary. On capture the code register
+// takes the binary code and the shift register takes the raw decisions, which
+// test_en then shifts out on tdo, comparator 7 first.
 module clare_encoder (
     input  logic       clk,
     input  logic       rst_n,
@@ -32,17 +30,17 @@ module clare_encoder (
         end
     end
 
-    // Level
-    // A Gray decode of a thermometer that keeps two bubbles after the vote can
-    // read far from every decision (1100111 would read 0), so we count instead.
-    logic [2:0] level;
+    // Thermometer to Gray to binary
+    logic [2:0] gray;
+    logic [2:0] binary;
 
-    always_comb begin
-        level = 3'd0;
-        for (int k = 0; k < 7; k++) begin
-            level = level + 3'(corrected[k]);
-        end
-    end
+    assign gray[2] = corrected[3];
+    assign gray[1] = corrected[1] & ~corrected[5];
+    assign gray[0] = (corrected[0] & ~corrected[2]) | (corrected[4] & ~corrected[6]);
+
+    assign binary[2] = gray[2];
+    assign binary[1] = binary[2] ^ gray[1];
+    assign binary[0] = binary[1] ^ gray[0];
 
     // Code and shift registers
     logic [6:0] shift;
@@ -52,7 +50,7 @@ module clare_encoder (
             code  <= 3'd0;
             shift <= 7'd0;
         end else if (capture) begin
-            code  <= level;
+            code  <= binary;
             shift <= t;
         end else if (test_en) begin
             shift <= {shift[5:0], 1'b0};

@@ -27,13 +27,35 @@ def from_gray(gray):
     return binary
 
 
+def gray_terms(bit):
+    """Thermometer edges of one Gray bit: it is high from level a up to, not including, level b."""
+    terms = []
+    level = 1
+    while level <= COMPARATORS:
+        if (to_gray(level) >> bit) & 1:
+            start = level
+            while level <= COMPARATORS and (to_gray(level) >> bit) & 1:
+                level += 1
+            terms.append((start, level))
+        level += 1
+    return terms
+
+
+def thermometer_to_gray(thermometer):
+    """Each Gray bit read from the thermometer edges of its runs: decision a high and decision b low."""
+    level_at = [1] + thermometer + [0]
+    gray = 0
+    for bit in range(3):
+        if any(level_at[a] and not level_at[b] for a, b in gray_terms(bit)):
+            gray |= 1 << bit
+    return gray
+
+
 def code(value):
-    # The level of a thermometer is the number of its decisions that are high. Where bubbles
-    # survive the vote we take the same count, so the code never leaves the range between
-    # the highest comparator of the unbroken run from comparator 1 and the highest one that
-    # is high.
+    # A clean thermometer reads its level. Where bubbles survive the vote the Gray bits are
+    # read from their own edges, so the code can lie far from the number of high decisions.
     decisions = [(value >> k) & 1 for k in range(COMPARATORS)]
-    return from_gray(to_gray(sum(vote(decisions))))
+    return from_gray(thermometer_to_gray(vote(decisions)))
 
 
 def shifted_out(value):

@@ -40,7 +40,7 @@ class Codes(unittest.TestCase):
         # t written comparator 7 first
         for value, code in (("0000000", 0), ("1111111", 7), ("0000111", 3), ("1110111", 7),
                             ("0010111", 4), ("0001000", 0), ("1000000", 0), ("0000001", 1),
-                            ("0001100", 2), ("1100111", 5), ("1101011", 6)):
+                            ("0001100", 7), ("1100111", 0), ("1101011", 0)):
             self.assertEqual(encoder_table.code(int(value, 2)), code, value)
 
     def test_clean_thermometers(self):
@@ -53,13 +53,10 @@ class Codes(unittest.TestCase):
                 value = thermometer(level) ^ (1 << k)
                 self.assertLessEqual(abs(encoder_table.code(value) - level), 1, f"{value:07b}")
 
-    def test_code_within_the_decisions(self):
-        # between the unbroken run of highs from comparator 1 and the highest high
-        for value in range(128):
-            decisions = bits(value)
-            run = next((k for k, bit in enumerate(decisions) if not bit), 7)
-            top = max((k + 1 for k, bit in enumerate(decisions) if bit), default=0)
-            self.assertTrue(run <= encoder_table.code(value) <= top, f"{value:07b}")
+    def test_gray_edges(self):
+        # T1 and not T3 or T5 and not T7; T2 and not T6; T4 (no T8 above the bank)
+        self.assertEqual([encoder_table.gray_terms(bit) for bit in range(3)],
+                         [[(1, 3), (5, 7)], [(2, 6)], [(4, 8)]])
 
     def test_gray_round_trip(self):
         for level in range(8):
