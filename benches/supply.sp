@@ -34,8 +34,11 @@ rrst rst_src rst_n 1k
 vcapture capture_src 0 pwl(0 0 30.08u 0 30.081u {vdd_d} 30.10u {vdd_d} 30.101u 0)
 rcapture capture_src capture 1k
 
-* clk at 50 MHz from 1 us before the measurement to its end, rising at 30.091 us inside capture
-vclk clk_src 0 pulse(0 {vdd_d} 19.011u 1n 1n 9n 20n)
+* clk at 50 MHz for 50 cycles around the strobe, rising at 30.091 us inside capture
+* With clk running over the whole 40 us the one tt run would take 4 to 6 hours of CPU
+* (363 s for 50 cycles), so the cycles outside this window are added from the window's
+* own clocked current below.
+vclk clk_src 0 pulse(0 {vdd_d} 29.591u 1n 1n 9n 20n 50)
 rclk clk_src clk 1k
 
 * At -20 C the comparators' idle tail nodes leak too little for a plain operating point,
@@ -49,11 +52,18 @@ meas tran i_vdd avg i(vdd) from=20u to=60u
 meas tran i_vdd_d avg i(vdd_d) from=20u to=60u
 meas tran i_vref avg i(vref) from=20u to=60u
 meas tran i_enc avg i(venc) from=20u to=60u
+meas tran i_enc_clocked avg i(venc) from=30.191u to=30.591u
+meas tran i_enc_idle avg i(venc) from=40u to=60u
 meas tran amp_start find v(xchan.amp) at=19.9u
 meas tran code0_v find v(code0) at=30.2u
 meas tran code1_v find v(code1) at=30.2u
 meas tran code2_v find v(code2) at=30.2u
-let idd_ua = -(i_vdd + i_vdd_d + i_vref) * 1e6
+
+* whole IP with clk running over the whole measurement: the 20 clocked cycles after capture
+* give the clock's current over the encoder's idle current, for the 39 us not clocked here
+let clock_ua = (i_enc_clocked - i_enc_idle) * 1e6
+let idd_gated_ua = -(i_vdd + i_vdd_d + i_vref) * 1e6
+let idd_ua = idd_gated_ua + clock_ua * 39 / 40
 let vdd_ua = -i_vdd * 1e6
 let vdd_d_ua = -i_vdd_d * 1e6
 let vref_ua = -i_vref * 1e6
@@ -63,6 +73,10 @@ echo "vdd_ua = $&vdd_ua"
 echo "vdd_d_ua = $&vdd_d_ua"
 echo "vref_ua = $&vref_ua"
 echo "enc_ua = $&enc_ua"
+echo "clock_ua = $&clock_ua"
+let enc_clocked_ua = i_enc_clocked * 1e6
+echo "enc_clocked_ua = $&enc_clocked_ua"
+echo "idd_gated_ua = $&idd_gated_ua"
 rusage all
 .endc
 .end
