@@ -2,33 +2,36 @@
 .subckt clare_comp inp inn strobe strobe_b pbias t vdd vdd_d vss
 
 * tail
-* The tail's drain drops by a volt or more at each strobe and pulls pbias through the
-* source's gate, and seven tails share pbias with a 1 uA diode. We hold pbias to vdd
-* with a local MOS capacitor, which keeps the kick near 15 mV instead of 0.1 V.
-* 200 um^2, about 0.8 pF inverted (sizing table, L 4 um, 3.1 fF/um^2 in saturation),
-* a third of the area of a MIM capacitor
+* The tail is never switched. While strobe is low its current runs through the pair into
+* the reset switches, so common idles at its operating level and no stored charge reaches
+* it at the strobe. A switched tail left common floating between strobes, and the charge
+* of its idle drain at vdd took the integration gain below 4. It costs 7.1 uA a comparator.
+* We hold pbias to vdd with a local MOS capacitor against the kick that the tail's drain
+* gives it at each decision, about 0.6 pF at its 0.86 V of VSG (sizing table, l 10 um,
+* 3.0 fF/um^2).
 xdecouple vdd pbias vdd vdd sg13_hv_pmos w=20u l=10u ng=2
 * ten w=2u l=2u units against the amplifier's 2.8/2 bias diode give 7.1 uA
-xsource tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=10
-* small, so little charge sits on the tail when it opens
-xswitch common strobe_b tail vdd sg13_hv_pmos w=1u l=0.5u
+xsource common pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=10
 
 * input pair
 * gm/ID 12.9 at 3.6 uA, L 0.5 um (sizing table), W L of 4 um^2 for 3.2 mV pair sigma
-xin_p sense_p inp common common sg13_hv_pmos w=8u l=0.5u ng=2
-xin_n sense_n inn common common sg13_hv_pmos w=8u l=0.5u ng=2
+* The body is on vdd, so the pair sits in the supply's well and no well junction loads
+* common. Its body effect keeps common 0.55 V under vdd at T1, ss_cold, 2.7 V.
+xin_p sense_p inp common vdd sg13_hv_pmos w=8u l=0.5u ng=2
+xin_n sense_n inn common vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * latch
 * The pair drives the NMOS latch directly. A PMOS latch stacked under the pair would
 * lift the pair's drains to VTn + |VTp| before regeneration, above the 1.1 V where the
 * pair leaves saturation at the T7 tap (0.40 V). Here they regenerate near VTn.
-* 7 mV sigma at 2 um^2, divided by the integration gain of 4.7 to 6.5
+* 7 mV sigma at 2 um^2, divided by the integration gain of 7.5 to 8.4
 xlatch_p sense_p sense_n vss vss sg13_hv_nmos w=2u l=1u
 xlatch_n sense_n sense_p vss vss sg13_hv_nmos w=2u l=1u
 
 * reset
-* The reset gates come from strobe through a local inverter, so they open about 0.2 ns
-* after the tail switch has closed and the first of the tail's charge goes to ground.
+* The reset switches hold the sense nodes at vss against the idle tail current until
+* strobe rises. Their gates come from strobe through a local inverter, and strobe_b drives
+* nothing in this cell.
 * 0.5/1, 4.7 fF on strobe, 0.13 ns into the reset gates (delay table)
 xrst_n rst strobe vss vss sg13_hv_nmos w=0.5u l=1u
 xrst_p rst strobe vdd vdd sg13_hv_pmos w=0.5u l=1u
