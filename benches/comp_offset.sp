@@ -1,6 +1,7 @@
 Comparator offset and integration gain at the T1, T4 and T7 common modes
 
 .param tap_length=47.05u
+.param strobe_at=3u
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -9,7 +10,9 @@ ibias pbias 0 1u
 xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
 
 * strobe through the level shifter, with the wiring along the bank
-vstrobe strobe_source 0 pwl(0 0 0.2n 0 1.2n {vdd_d})
+* A throw-away strobe of 30 ns comes first and the measured one at strobe_at, so that the
+* measured decision starts from the idle state that earlier strobes leave in the channel.
+vstrobe strobe_source 0 pwl(0 0 0.2n 0 1.2n {vdd_d} 30.2n {vdd_d} 31.2n 0 {strobe_at} 0 {strobe_at+1n} {vdd_d})
 rstrobe strobe_source strobe_in 1k
 xshift strobe_in strobe strobe_b vdd_d vdd 0 clare_lvlup
 cw_strobe strobe 0 20f
@@ -28,6 +31,12 @@ xbus_c inn 0 cap_cmim w=44.7u l=44.7u
 xdut inp inn strobe strobe_b pbias t vdd vdd_d 0 clare_comp
 cload t 0 5f
 
+* A breakpoint every 0.5 ns while the pair integrates and the latch decides, because the
+* idle gap is crossed in steps of up to 20 ns and longer steps after the measured edge moved
+* the trip point by up to 2 mV.
+vstep step 0 pulse(0 1 {strobe_at} 0.2n 0.2n 0.3n 1n 12)
+rstep step 0 1meg
+
 * rest of the bank
 * The other six comparators are merged in two groups of three with scaled widths, which
 * keeps the search inside its CPU budget. A group keeps everything of clare_comp up to the
@@ -36,10 +45,9 @@ cload t 0 5f
 * lie on the same side of the bus, so they decide alike.
 .subckt bank_load tap bus strobe strobe_b pbias vdd vss units=3
 xdecouple vdd pbias vdd vdd sg13_hv_pmos w={units*20u} l=10u ng={units*2}
-xsource tail pbias vdd vdd sg13_hv_pmos w={units*20u} l=2u ng={units*10}
-xswitch common strobe_b tail vdd sg13_hv_pmos w={units*1u} l=0.5u
-xin_p sense_p tap common common sg13_hv_pmos w={units*8u} l=0.5u ng={units*2}
-xin_n sense_n bus common common sg13_hv_pmos w={units*8u} l=0.5u ng={units*2}
+xsource common pbias vdd vdd sg13_hv_pmos w={units*20u} l=2u ng={units*10}
+xin_p sense_p tap common vdd sg13_hv_pmos w={units*8u} l=0.5u ng={units*2}
+xin_n sense_n bus common vdd sg13_hv_pmos w={units*8u} l=0.5u ng={units*2}
 xlatch_p sense_p sense_n vss vss sg13_hv_nmos w={units*2u} l=1u
 xlatch_n sense_n sense_p vss vss sg13_hv_nmos w={units*2u} l=1u
 xrst_n rst strobe vss vss sg13_hv_nmos w={units*0.5u} l=1u
@@ -50,7 +58,6 @@ xdetect_pn level_p sense_p vss vss sg13_hv_nmos w={units*2u} l=0.6u
 xdetect_pp level_p sense_p vdd vdd sg13_hv_pmos w={units*0.5u} l=2u
 xdetect_nn level_n sense_n vss vss sg13_hv_nmos w={units*2u} l=0.6u
 xdetect_np level_n sense_n vdd vdd sg13_hv_pmos w={units*0.5u} l=2u
-cw_tail tail vss {units*1f}
 cw_common common vss {units*2f}
 cw_sense_p sense_p vss {units*2f}
 cw_sense_n sense_n vss {units*2f}
@@ -61,18 +68,19 @@ vlower lower 0 0.52
 xupper upper inn strobe strobe_b pbias vdd 0 bank_load units=3
 xlower lower inn strobe strobe_b pbias vdd 0 bank_load units=3
 
-* A cold operating point takes hundreds of Newton iterations here and dominates the
-* search, so every node that has a known reset value is given it.
+* A cold operating point takes hundreds of Newton iterations here, so the nodes that the
+* reset holds are given their level. The pair's common node gets none, as in the channel,
+* and neither do the hold latches, which the throw-away strobe writes.
 .nodeset v(pbias)={vdd-0.9} v(strobe)=0 v(strobe_b)={vdd} v(t)={vdd_d}
 .nodeset v(xshift.in_b)={vdd_d} v(xshift.up)=0 v(xshift.up_b)={vdd} v(xshift.drive)=0 v(xshift.drive_b)={vdd} v(xshift.dummy)={vdd}
-.nodeset v(xdut.tail)={vdd} v(xdut.common)=0.7 v(xdut.sense_p)=0 v(xdut.sense_n)=0 v(xdut.rst)={vdd}
-.nodeset v(xdut.level_p)={vdd} v(xdut.level_n)={vdd} v(xdut.set)=0 v(xdut.clear)=0 v(xdut.q)=0 v(xdut.q_b)={vdd}
-.nodeset v(xupper.tail)={vdd} v(xupper.common)=0.7 v(xupper.rst)={vdd} v(xupper.sense_p)=0 v(xupper.sense_n)=0
-.nodeset v(xlower.tail)={vdd} v(xlower.common)=0.7 v(xlower.rst)={vdd} v(xlower.sense_p)=0 v(xlower.sense_n)=0
-.nodeset v(xupper.level_p)={vdd} v(xupper.level_n)={vdd} v(xlower.level_p)={vdd} v(xlower.level_n)={vdd}
+.nodeset v(xdut.sense_p)=0 v(xdut.sense_n)=0 v(xdut.rst)={vdd} v(xdut.level_p)={vdd} v(xdut.level_n)={vdd} v(xdut.set)=0 v(xdut.clear)=0
+.nodeset v(xupper.rst)={vdd} v(xupper.sense_p)=0 v(xupper.sense_n)=0 v(xupper.level_p)={vdd} v(xupper.level_n)={vdd}
+.nodeset v(xlower.rst)={vdd} v(xlower.sense_p)=0 v(xlower.sense_n)=0 v(xlower.level_p)={vdd} v(xlower.level_n)={vdd}
 
 * Gear integration stalled on its timestep at pbias in 2 of 30 ff_cold samples.
-.option method=trap
+* The channel's 1 TOhm shunts give the idle nodes the same operating point as there.
+.option method=trap rshunt=1e12
+.csparam strobe_at={strobe_at}
 
 .control
 set num_threads=1
@@ -95,6 +103,10 @@ let lower_level = vector(3)
 let lower_level[0] = 0.52
 let lower_level[1] = 0.52
 let lower_level[2] = 0.64
+
+let decide_at = strobe_at + 10.8n
+let onset_stop = strobe_at + 8n
+let longest = 20n
 
 let vos = vector(3)
 let gain = vector(3)
@@ -121,9 +133,9 @@ while k lt 3
   * successive approximation of inp - inn at the trip, 0.1 mV in the end
   * T1 searches +-12.8 mV. T4 and T7 share T1's devices and search +-6.4 mV around its
   * trip. A trip outside its window is searched again over +-25.6 mV.
-  * The decision is the sign of the latch's split 11 ns in. Near the trip the output stage
-  * can lag that window at ss, while the split's sign is long settled. Steps whose split
-  * is still under 0.1 V are counted as slow.
+  * The decision is the sign of the latch's split 10.8 ns after the measured strobe. Near
+  * the trip the output stage can lag that window at ss, while the split's sign is long
+  * settled. Steps whose split is still under 0.1 V are counted as slow.
   if k eq 0
     let center = 0
     let span = 12.8m
@@ -144,9 +156,9 @@ while k lt 3
       alter vbus dc = $&bus_v
       let const.sense_n = 0
       let const.sense_p = 0
-      tran 0.5n 11n
-      meas tran sense_n find v(xdut.sense_n) at=11n > /dev/null
-      meas tran sense_p find v(xdut.sense_p) at=11n > /dev/null
+      tran 0.5n $&decide_at 0 $&longest
+      meas tran sense_n find v(xdut.sense_n) at=$&decide_at > /dev/null
+      meas tran sense_p find v(xdut.sense_p) at=$&decide_at > /dev/null
       let const.split = sense_n - sense_p
       destroy all
       if abs(split) lt 10u
@@ -188,12 +200,12 @@ while k lt 3
     let bus_v = tap_v - vos[k] - side * 2m
     alter vbus dc = $&bus_v
     let const.split_onset = 1e3
-    tran 0.2n 8n
+    tran 0.2n $&onset_stop 0 $&longest
     let common_mode = (v(xdut.sense_n) + v(xdut.sense_p)) / 2
     let split_wave = v(xdut.sense_n) - v(xdut.sense_p)
-    meas tran peak max common_mode > /dev/null
+    meas tran peak max common_mode from=$&strobe_at > /dev/null
     let onset_level = 0.8 * peak
-    meas tran onset when common_mode=onset_level rise=1 > /dev/null
+    meas tran onset when common_mode=onset_level rise=1 from=$&strobe_at > /dev/null
     meas tran split_onset find split_wave at=$&onset > /dev/null
     let const.split_now = split_onset
     destroy all
