@@ -112,7 +112,6 @@ DEVICES = {
     "comp_pair_dummy": ("pmosHV", {"w": "4u", "l": "0.5u", "ng": "1"}),
     "comp_decouple": ("pmosHV", {"w": "10u", "l": "10u", "ng": "1"}),
     "comp_source": ("pmosHV", {"w": "10u", "l": "2u", "ng": "5"}),
-    "comp_switch": ("pmosHV", {"w": "1u", "l": "0.5u", "ng": "1"}),
     "comp_latch": ("nmosHV", {"w": "4u", "l": "1u", "ng": "2"}),
     "comp_latch_dummy": ("nmosHV", {"w": "2u", "l": "1u", "ng": "1"}),
     "comp_reset": ("nmosHV", {"w": "2u", "l": "0.6u", "ng": "2"}),
@@ -286,6 +285,15 @@ COMP_TRUNKS = {
     "strobe": ((33.4, 34.0),),
 }
 COMP_INP_X = COMP_AXIS
+COMP_BAR_OFFSET = 0.4
+COMP_BAR_SHIFT = 0.3
+COMP_LATCH_Y = 20.45
+COMP_SENSE_P_TRIM = 0.5
+COMP_SENSE_N_STUB = 1.3
+COMP_RST_TRIM = 0.26
+COMP_RESET_Y = 24.0
+COMP_DETECT_P_Y = 29.1
+COMP_RISER_TOP = COMP_DETECT_P_Y - 0.33
 COMP_T_X = COMP_AXIS + 11.35
 
 
@@ -338,23 +346,30 @@ def draw_comp(devices):
     pen.vline(METAL2, x0 - 1.0, 1.45, 2.95)
     pen.via2(x0 - 1.0, 1.7)
 
-    # sense bars on Metal2, then a line each side up to the detectors
+    # Sense bars on Metal3, one each side of the pair's middle and both the full width of the
+    # pair, so that each crosses every gate alike. The risers go up on Metal2 over the inn
+    # gates, and each starts at the lower bar.
+    # The pair's sources and dummies bring more common metal near the upper bar, and the vss
+    # trunk sits under the lower one. We even the two out with trims measured on the extracted
+    # cell (Magic, with coupling): the sense_p bar runs on over the outer dummies, and sense_n
+    # gets a short Metal2 stub over the vdd well.
     sense_p_x, sense_n_x = x0 - 1.5, x0 + 1.5
-    for drain in sense_p_drains:
-        pen.via1(drain, 4.05)
-    pen.hline(METAL2, 4.05, sense_p_drains[0] - 0.145, sense_p_drains[1] + 0.145)
-    for drain in sense_n_drains:
-        pen.via1(drain, 6.3)
-    pen.hline(METAL2, 6.3, sense_n_drains[0] - 0.145, sense_n_x + 0.1)
+    bar_left, bar_right = sense_p_drains[0] - 0.145, sense_p_drains[1] + 0.145
+    middle = (halves[0].y1 + halves[0].y2) / 2 + COMP_BAR_SHIFT
+    bars = {"sense_p": middle - COMP_BAR_OFFSET, "sense_n": middle + COMP_BAR_OFFSET}
+    for drains, y in ((sense_p_drains, bars["sense_p"]), (sense_n_drains, bars["sense_n"])):
+        for drain in drains:
+            pen.stack(drain, y)
+        pen.hline(METAL3, y, bar_left, bar_right)
+    pen.hline(METAL3, bars["sense_p"], bar_left - COMP_SENSE_P_TRIM, bar_right + COMP_SENSE_P_TRIM)
+    pen.via2(sense_p_x, bars["sense_p"])
+    pen.via2(sense_n_x, bars["sense_n"])
+    for x in (sense_p_x, sense_n_x):
+        pen.vline(METAL2, x, bars["sense_p"] - 0.25, COMP_RISER_TOP)
+    pen.hline(METAL2, 12.0, sense_n_x, sense_n_x + COMP_SENSE_N_STUB, 0.2)
 
-    # The sense_n line runs on below its bar, so that both lines cross about the same length
-    # of inn gate.
-    pen.vline(METAL2, sense_p_x, 3.9, 28.77)
-    pen.vline(METAL2, sense_n_x, 4.41, 28.77)
-
-    # the pair's own well on common, tied at its top, dummies shorted to it
-    pen.tap(x0 - 4.33, 8.0, x0 + 4.33, 8.5, substrate=False)
-    pen.box(NWELL, x0 - 4.95, 2.68, x0 + 4.95, 9.12)
+    # pair sources and dummies on a Metal1 bar above the pair, the tail's drains on it at the middle
+    pen.box(METAL1, x0 - 4.33, 8.0, x0 + 4.33, 8.5)
     for half in halves:
         half.strip_up(1, 8.1)
     for dummy in dummies:
@@ -362,24 +377,12 @@ def draw_comp(devices):
         dummy.strip_up(1, 8.1)
         dummy.gate_up(0, 7.63)
         pen.vline(METAL1, dummy.gate_x(0), 7.63, 8.1, 0.3)
-
-    # tail switch
-    # strobe_b comes down on both sides of the sense lines, so that its edge couples into both alike.
-    switch = pen.device("comp_switch", x0 - 0.59, 11.6)
-    switch.strip_down(0, 8.4)
-    switch.strip_up(1, 14.15)
-    switch.gate_up(0, 12.94)
-    pen.stack(x0, 12.94, across=True)
-    pen.hline(METAL3, 12.94, x0 - 3.0, x0 + 3.0)
-    for x in (x0 - 3.0, x0 + 3.0):
-        pen.via2(x, 12.94)
-        pen.vline(METAL2, x, 12.94, 32.7)
-        pen.via2(x, 32.7)
+    pen.vline(METAL1, x0, 8.4, 14.15, 0.3)
 
     for side in (-1, 1):
         # MOS capacitor halves on pbias
         # They are turned a quarter, with their gate contacts toward the pair, which keeps the
-        # cell 36 um wide with the pair's own well between them.
+        # cell 36 um wide with the pair between them.
         inner = x0 + side * 7.37
         place(comp, devices["comp_decouple"], inner, 2.45 if side < 0 else 13.13, rotation=side * -math.pi / 2)
         pen.box(GATPOLY, inner, 2.79, inner - side * 0.6, 12.79)
@@ -420,64 +423,81 @@ def draw_comp(devices):
 
     pen.hline(METAL1, 14.15, x0 - 14.5, x0 + 14.5)
     pen.tap(x0 - 17.13, 17.5, x0 + 17.13, 18.0, substrate=False)
-    pen.box(NWELL, 0, 1.83, x0 - 6.75, 18.62)
-    pen.box(NWELL, x0 + 6.75, 1.83, COMP_WIDTH, 18.62)
-    pen.box(NWELL, 0, 10.92, COMP_WIDTH, 18.62)
 
-    # cross-coupled latch
-    # The lower cross wire sees the tap and so carries more load. It is sense_n, which
-    # evens out the longer sense_p bar in the pair.
-    latch = pen.device("comp_latch", x0 - 1.53, 20.8)
-    latch.gate_up(1, 23.15)
-    pen.hline(METAL1, 23.15, latch.gate_x(1), latch.strips[0], 0.2)
-    latch.strip_up(0, 23.3)
-    latch.gate_down(0, 20.45)
-    pen.hline(METAL1, 20.45, latch.strips[2], latch.gate_x(0), 0.2)
-    latch.strip_down(2, 20.3)
-    pen.via1(x0, 19.55)
-    pen.vline(METAL2, x0, 19.55, 26.7)
-    pen.via1(x0, 21.8)
+    # One vdd well holds the pair, the decoupling halves and the tail. Its only edge near the
+    # pair runs under the fingers' ends, so every finger sees the same well.
+    pen.box(NWELL, 0, 1.83, COMP_WIDTH, 18.62)
 
-    reset = pen.device("comp_reset", x0 - 1.13, 23.8)
-    pen.box(GATPOLY, reset.gates[0][0], 24.92, reset.gates[1][1], 25.3)
-    pen.poly_contact(x0, 25.15)
-    pen.hline(METAL1, 25.15, x0 - 2.545, x0 + 2.545)
-    pen.stack(x0 - 2.4, 25.15)
-    pen.stack(x0 + 2.4, 25.15)
-    pen.via1(x0, 24.3)
+    # Cross-coupled latch. Both gates are contacted alike just above it, each with a Metal1
+    # stub up under the reset's gates, and cross to the far riser on Metal2: latch_n's gate to
+    # sense_p at the contacts' height and latch_p's gate to sense_n from the top of its stub.
+    # The sources join the tap and the reset's source on Metal1.
+    detect_y = COMP_RESET_Y + 1.85
+    latch = pen.device("comp_latch", x0 - 1.53, COMP_LATCH_Y)
+    latch_middle = (latch.y1 + latch.y2) / 2
+    contact_y, cross_y = latch.y2 + 0.35, latch.y2 + 0.85
+    for gate in (0, 1):
+        latch.gate_up(gate, contact_y)
+    pen.via1(latch.gate_x(1), contact_y)
+    pen.hline(METAL2, contact_y, sense_p_x, latch.gate_x(1), 0.29)
+    pen.via1(sense_p_x, contact_y)
+    for gate in (0, 1):
+        pen.vline(METAL1, latch.gate_x(gate), contact_y, cross_y, 0.3)
+        pen.box(METAL1, latch.gate_x(gate) - 0.145, cross_y - 0.165, latch.gate_x(gate) + 0.145, cross_y + 0.165)
 
-    detect_n = pen.device("comp_detect_n", x0 - 1.13, 25.7)
-    pen.via1(x0, 26.7)
-    detect_p = pen.device("comp_detect_p", x0 - 2.53, 29.1)
+    # The sense_n crossing runs closer to the reset's gates than the sense_p one, so the
+    # sense_p stub's pad reaches further under them.
+    pen.box(METAL1, x0 + COMP_RST_TRIM, cross_y - 0.165, latch.gate_x(1), cross_y + 0.165)
+    pen.via1(latch.gate_x(0), cross_y)
+    pen.hline(METAL2, cross_y, latch.gate_x(0), sense_n_x, 0.29)
+    pen.via1(sense_n_x, cross_y)
+    pen.vline(METAL1, x0, 19.7, COMP_RESET_Y + 0.1, 0.16)
+
+    reset = pen.device("comp_reset", x0 - 1.13, COMP_RESET_Y)
+    rst_y = reset.y2 + 0.34
+    pen.box(GATPOLY, reset.gates[0][0], reset.y2 + 0.12, reset.gates[1][1], reset.y2 + 0.49)
+    pen.poly_contact(x0, rst_y)
+    pen.hline(METAL1, rst_y, x0 - 2.545, x0 + 2.545)
+    pen.stack(x0 - 2.4, rst_y)
+    pen.stack(x0 + 2.4, rst_y)
+    reset_middle = (reset.y1 + reset.y2) / 2
+    pen.via1(x0, reset_middle)
+    pen.vline(METAL2, x0, reset_middle, detect_y + 1.0)
+
+    detect_n = pen.device("comp_detect_n", x0 - 1.13, detect_y)
+    level_y = detect_y + 1.0
+    pen.via1(x0, level_y)
+    detect_p = pen.device("comp_detect_p", x0 - 2.53, COMP_DETECT_P_Y)
     detect_p.strip_up(1, 30.2)
 
     for side, sense_x in ((-1, sense_p_x), (1, sense_n_x)):
         edge = 0 if side < 0 else -1
-        pen.hline(METAL1, 21.8, sense_x, latch.strips[edge], 0.33)
-        pen.via1(sense_x, 21.8)
-        pen.hline(METAL1, 24.3, sense_x, reset.strips[edge], 0.33)
-        pen.via1(sense_x, 24.3)
+        pen.hline(METAL1, latch_middle, sense_x, latch.strips[edge], 0.33)
+        pen.via1(sense_x, latch_middle)
+        pen.hline(METAL1, reset_middle, sense_x, reset.strips[edge], 0.33)
+        pen.via1(sense_x, reset_middle)
 
         # detectors, gates on the sense line of their own side
         gate = 0 if side < 0 else 1
-        detect_n.gate_up(gate, 28.05)
-        pen.hline(METAL1, 28.05, sense_x, detect_n.gate_x(gate))
-        pen.via1(sense_x, 28.05)
-        detect_p.gate_down(gate, 28.77, x=sense_x)
-        pen.via1(sense_x, 28.77)
+        detect_n.gate_up(gate, detect_n.y2 + 0.35)
+        pen.hline(METAL1, detect_n.y2 + 0.35, sense_x, detect_n.gate_x(gate))
+        pen.via1(sense_x, detect_n.y2 + 0.35)
+        detect_p.gate_down(gate, COMP_RISER_TOP, x=sense_x)
+        pen.via1(sense_x, COMP_RISER_TOP)
         detector_n_drain = detect_n.strips[edge]
         detector_p_drain = detect_p.strips[edge]
-        pen.stack(detector_n_drain, 26.7)
-        pen.stack(detector_p_drain, 29.35)
-        pen.vline(METAL3, detector_p_drain, 26.7, 29.35, 0.3)
-        pen.hline(METAL3, 26.7, detector_n_drain, x0 + side * 5.71)
+        detector_p_y = (detect_p.y1 + detect_p.y2) / 2
+        pen.stack(detector_n_drain, level_y)
+        pen.stack(detector_p_drain, detector_p_y)
+        pen.vline(METAL3, detector_p_drain, level_y, detector_p_y, 0.3)
+        pen.hline(METAL3, level_y, detector_n_drain, x0 + side * 5.71)
 
         # latch dummies at vss
-        dummy = pen.device("comp_latch_dummy", x0 + side * 2.97 - 0.84, 20.8)
+        dummy = pen.device("comp_latch_dummy", x0 + side * 2.97 - 0.84, COMP_LATCH_Y)
         dummy.strip_down(0, 19.8)
         dummy.strip_down(1, 19.8)
-        dummy.gate_down(0, 20.45)
-        pen.vline(METAL1, dummy.gate_x(0), 19.8, 20.45, 0.3)
+        dummy.gate_down(0, COMP_LATCH_Y - 0.35)
+        pen.vline(METAL1, dummy.gate_x(0), 19.8, COMP_LATCH_Y - 0.35, 0.3)
 
         # inverter from the detector and half of the NOR latch, strips counted from the middle
         logic_n = pen.device("comp_logic_n", x0 - 8.36 if side < 0 else x0 + 5.12, 20.6)
@@ -490,8 +510,8 @@ def draw_comp(devices):
         level_x = x0 + side * 5.71
         pen.poly_contact(level_x, 22.45)
         pen.via1(level_x, 22.45)
-        pen.vline(METAL2, level_x, 22.45, 26.7)
-        pen.via2(level_x, 26.7)
+        pen.vline(METAL2, level_x, 22.45, level_y)
+        pen.via2(level_x, level_y)
         feedback_x = x0 + side * 6.64
         pen.poly_contact(feedback_x, 23.35)
         pen.vline(METAL1, n_strips[0], 21.5, 24.8, 0.16)
@@ -529,8 +549,9 @@ def draw_comp(devices):
     strobe_p.strip_up(0, 30.2)
     pen.vline(METAL1, strobe_n.strips[1], 21.0, 24.8, 0.16)
     pen.stack(strobe_n.strips[1], 24.95)
-    pen.hline(METAL3, 24.95, strobe_n.strips[1], x0 - 2.4)
-    pen.vline(METAL3, x0 - 2.4, 24.95, 25.15, 0.29)
+    pen.hline(METAL3, 24.95, strobe_n.strips[1], x0 + 2.4)
+    for x in (x0 - 2.4, x0 + 2.4):
+        pen.vline(METAL3, x, 24.95, rst_y, 0.29)
 
     # output inverter on vdd_d, in a well of its own
     out_n = pen.device("comp_out_n", COMP_T_X - 0.15, 20.6)
@@ -553,9 +574,9 @@ def draw_comp(devices):
 
     # upper wells and their tie to the top vdd trunk
     pen.tap(1.73, 30.2, COMP_WIDTH - 1.73, 30.7, substrate=False)
-    pen.box(NWELL, 1.11, 28.4, COMP_WIDTH - 1.11, 31.32)
-    pen.box(NWELL, 1.11, 24.0, x0 - 4.5, 28.4)
-    pen.box(NWELL, x0 + 4.5, 24.0, x0 + 8.68, 28.4)
+    pen.box(NWELL, 1.11, 28.48, COMP_WIDTH - 1.11, 31.32)
+    pen.box(NWELL, 1.11, 24.0, x0 - 4.5, 28.48)
+    pen.box(NWELL, x0 + 4.5, 24.0, x0 + 8.68, 28.48)
     for x in (x0, x0 - 8.5, x0 + 8.5, x0 - 14.5, x0 + 14.5):
         pen.stack(x, 30.45)
 
