@@ -77,9 +77,10 @@ xlower lower inn strobe strobe_b pbias vdd 0 bank_load units=3
 .nodeset v(xupper.rst)={vdd} v(xupper.sense_p)=0 v(xupper.sense_n)=0 v(xupper.level_p)={vdd} v(xupper.level_n)={vdd}
 .nodeset v(xlower.rst)={vdd} v(xlower.sense_p)=0 v(xlower.sense_n)=0 v(xlower.level_p)={vdd} v(xlower.level_n)={vdd}
 
-* Gear integration stalled on its timestep at pbias in 2 of 30 ff_cold samples.
+* Gear integration stalled on its timestep at pbias in 2 of 30 ff_cold samples, and so did
+* trapezoidal integration after the throw-away strobe until reltol went to 1e-4.
 * The channel's 1 TOhm shunts give the idle nodes the same operating point as there.
-.option method=trap rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .csparam strobe_at={strobe_at}
 
 .control
