@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 itail vdd common 7.1u
 vcm inn 0 {common_level}
 vdiff inp inn dc 0 ac 1
-xin_p sense_p inp common common sg13_hv_pmos w=8u l=0.5u ng=2
-xin_n sense_n inn common common sg13_hv_pmos w=8u l=0.5u ng=2
+xin_p sense_p inp common vdd sg13_hv_pmos w=8u l=0.5u ng=2
+xin_n sense_n inn common vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * drain currents into 0.3 V, read as voltages
 vsense_p sense_p drain 0
