@@ -36,8 +36,8 @@ cd5 d5 0 5f
 cd6 d6 0 5f
 cd7 d7 0 5f
 
-* At -20 C the comparators' idle tail nodes leak too little for a plain operating point,
-* and ngspice fell back to a transient one. A 1 TOhm shunt on each node (under 4 pA) fixes it.
+* At -20 C some idle nodes leak too little for a plain operating point, and ngspice fell
+* back to a transient one. A 1 TOhm shunt on each node (under 4 pA) keeps it.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 5n 11.2u 0 50n

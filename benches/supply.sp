@@ -41,8 +41,8 @@ rcapture capture_src capture 1k
 vclk clk_src 0 pulse(0 {vdd_d} 29.591u 1n 1n 9n 20n 50)
 rclk clk_src clk 1k
 
-* At -20 C the comparators' idle tail nodes leak too little for a plain operating point,
-* and ngspice fell back to a transient one. A 1 TOhm shunt on each node (under 4 pA) fixes it.
+* At -20 C some idle nodes leak too little for a plain operating point, and ngspice fell
+* back to a transient one. A 1 TOhm shunt on each node (under 4 pA) keeps it.
 * Trapezoidal steps: with the encoder's cells on the supply, gear stopped on its timestep
 * 1.5 us into the ramp, where the comparators' hold latches snap to their power-up state.
 .option reltol=1e-4 rshunt=1e12
