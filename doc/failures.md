@@ -34,7 +34,25 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Integration gain caught on the tail spike.** Taking the regeneration onset at half slope caught the tail's charge spike and gave 2.7 at ff_cold. The onset is now where the sense nodes' common mode reaches 80 % of its peak.
 
-**Floating common node.** While strobe is low the pair's common node (sources and n-well) has no defined level. It sits at 0.67 V in comp_offset, where a `.nodeset` starts it, and near 0 V in the channel, where the 1 TOhm shunts pull it down. Between the two, the nominal trip points move by 1.5 mV to 3.7 mV (10 samples at tt and ff_cold, schematic). A reset NMOS from common to vss was tried and gave -9 mV to -12 mV of systematic offset at T1 and T4 (tt and ff_cold, schematic), because the pair then turns on from cut-off and kicks the tap and the bus differently. It was not kept. The difference stays in the budget for the comparator's systematic offset, and the model takes its comparator offsets from the same kind of bench as the trip points it is compared with.
+**Floating common node.** While strobe is low the pair's common node (sources and n-well) has no defined level. It sits at 0.67 V in comp_offset, where a `.nodeset` starts it, and near 0 V in the channel, where the 1 TOhm shunts pull it down. Between the two, the nominal trip points move by 1.5 mV to 3.7 mV (10 samples at tt and ff_cold, schematic). A reset NMOS from common to vss was tried and gave -9 mV to -12 mV of systematic offset at T1 and T4 (tt and ff_cold, schematic), because the pair then turns on from cut-off and kicks the tap and the bus differently. It was not kept. The comparator now has no tail switch at all (the next two entries).
+
+**Keep-alive current under a switched tail.** A small PMOS from pbias into common gave common an idle level near one VSG above the higher input, but the integration gain fell to 3.80 to 4.31 at ff_cold with 0.71 uA and 4.01 to 4.67 with 0.09 uA, against 4.70 to 5.40 with the floating node (comp_offset in the channel's start state, schematic, nominal). While strobe is low the tail source has no path, its drain sits at vdd, and at the strobe its charge (about 25 fF over 1.8 V) lifts common 0.2 V above its operating level, so the pair integrates at a high current and low gm/ID. The keep-alive only moves the start point, not the spike. The tail switch is gone instead: the tail runs into the pair all the time, and the reset switches hold the sense nodes at vss between strobes. The gain is now 7.5 to 8.5 on the schematic and 6.03 to 7.44 extracted, the same with and without a throw-away strobe, for 7.3 uA more a comparator between strobes.
+
+**Floating common node after a strobe.** With the switched tail, common sat at 0.025 V at the operating point, 1.25 V 40 ns after a strobe and 0.99 V 4 us later (tt, schematic), so every figure depended on how long ago the last strobe was. With the unswitched tail it holds 1.456 V at T4, tt.
+
+**Pair well on common.** The pair's own n-well on common carried a junction to the substrate that Magic's extraction does not give, and signoff refuses the kit's ddnwpsub in a project-made extracted netlist ("ddnwpsub is not defined"; with the subcircuit copied in, "douter is no kit device, resistor or capacitor"). The pair's body is now on vdd and the pair sits in the supply's well, so the junction is on the supply. At T1, ss_cold, 2.7 V common is at 2.15 V, which leaves the tail source 0.51 V. With the unswitched tail, a ddnwpsub of the old well's size on common had changed the gain only from 7.23 to 7.98 to 7.22 to 7.31 (tt, schematic).
+
+**Long steps across the idle gap.** With a 20 ns largest step to cross comp_offset's 3 us idle gap cheaply, the extracted comparator's decision was not monotonic in its input, and the bisection returned 2.0 mV and -2.3 mV at neighbouring taps (tt). With 0.1 ns steps it tripped at 0.375 mV at all three. A pulse source with a fixed count now puts a breakpoint every 0.5 ns for 12 ns from the measured strobe edge, which matches a run with 0.125 ns breakpoints and reltol 1e-4.
+
+**Timestep stall after the throw-away strobe.** 2 of 30 ff_cold samples of comp_offset (extracted) stopped with "Timestep too small" at pbias just after the throw-away strobe fell, with trapezoidal and with Gear integration. reltol=1e-4 ran both.
+
+**A decision read only after the strobe misses a swapped strobe.** With strobe_hv and strobe_hv_b swapped at the bank, the comparators are reset while strobe is high and decide within a few ns of its fall. Read only after the strobe, 120 kOhm at tt still read code 7 with code_err 0. The channel bench now reads every decision before the strobe, while it is still high, and after it.
+
+**A post script that exits is a crash, not a catch.** signoff treats a post script's non-zero exit as a run that can't run, and a planted fault is caught only when an item goes from pass to fail. On a decision that was not proven, channel_code.py prints the reason and no code_err, which fails the row. An unreadable log still exits non-zero.
+
+**Throw-away strobe kicked the bus.** In comp_decision with the switched tail, the seven comparators left the bus 24 mV off after the throw-away strobe, recovering through the amplifier's 205 kOhm (0.5 mV at 2 us). The measured strobe comes 4 us after it, and the bench prints the bus error at the measured strobe (5 uV at ss_hot with the unswitched tail).
+
+**Stop and resume inside one transient.** One comp_decision transient that stopped after each strobe to move the bus either stalled at pbias or took a 0.44 us step in which a hold latch flipped without a strobe. Every bisection step is a fresh run, 150 s to 200 s of CPU a corner.
 
 ## Comparator and level shifter layout
 
@@ -59,6 +77,10 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **Integration gain at the fast, hot, low-supply crossing.** `make crossings` on the extracted comparator gave an integration gain of 3.88 at fast process, 85 C and vdd 2.7 V, against the row's 4, while the offset sigma there was 3.56 mV over 30 samples against 10 mV. The gain is about gm/ID of the pair times the latch's threshold, and both are lowest there. A pair twice as wide (16 um, four fingers a device) raised the gain to 5.7 to 6.0 on the schematic, but it needed a new layout and moved the nominal trip point at T4 by 9 mV in comp_offset, so it was not kept. The tails now run at 7.1 uA instead of 10 uA. They are ten w = 2 um, l = 2 um units against the amplifier's pbias diode, which became w = 2.8 um, so the drawn comparator did not change. The pair moves from gm/ID 11.3 to 12.9, and a scratch run of comp_offset at the crossing gave 4.21 to 4.78, while the decision time at ss_hot grew from 7.75 ns to 9.18 ns (comp_decision, against 20 ns). `make crossings` was run again on the new bias.
 
 **Hold latch lost before the strobe at -20 C.** After the tails moved to 7.1 uA, comp_decision at the slow, -20 C crossing with bcs resistors and capacitors found no operating point with the hold latch's initial state forced, fell back to a transient one, and t4 lost that state before the strobe (hold_errors 1). It is the near-singular matrix of the idle tail nodes at -20 C that the channel bench met earlier. `rshunt=1e12` in comp_decision and in the decision record gave hold_errors 0 there and at ss_cold, with decision times of 9.29 ns to 9.75 ns.
+
+**Magic hung on a poly short.** A latch gate contact 0.17 um from the reset's gate poly (under the 0.18 um Gat.b space) merged sense_p with rst, and Magic's ext2spice ran for over 15 minutes without end inside `signoff run --only drc,lvs`.
+
+**Sense nodes unbalanced.** The signed-off layout had 7.36 against 7.06 fF on sense_p and sense_n and -0.9 to -1.05 mV of offset between stiff sources at tt (comp_balance on commit 846bcc1). Metal3 bars of equal length over every pair gate and both latch crossings on Metal2 brought the totals to 7.56 and 7.58 fF but left rst 0.03 fF apart (0.375 mV), and a Metal3 crossing of sense_p had picked up q through sidewall coupling 2 um away. Moving the reset up 0.2 um, a wider sense_p pad under it and a 0.5 um run-on of the sense_p bar over the outer dummies give 7.966 and 7.947 fF, 0.345 and 0.352 fF to rst and 1.447 fF each to common, and 0.05 mV to 0.15 mV between stiff sources.
 
 ## Whole channel
 
@@ -88,6 +110,14 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Floorplan too small for the grid.** The encoder's first floorplan, a 30 um core, stopped the flow at the power grid (PDN-0185), because the grid's TopMetal straps do not fit under about 54 um. The core is 60 um square.
 
+**Gray decode of multi-bubble inputs.** A table made from the count of high decisions disagreed with the RTL on 58 of the 60 inputs that keep two or more bubbles after the vote, and the RTL was first changed to count. That leaves out the Gray stage that the specification asks for, so the RTL was put back, and the table now reads each Gray bit from the thermometer edges of its runs (T1 and not T3 or T5 and not T7, T2 and not T6, T4) before decoding to binary. It is written from the Gray code's definition, not from the RTL.
+
+**write_sdc folds equal derates.** OpenSTA writes one `set_timing_derate -early 0.9500` line without a type when cell and net derates are equal, and splits them only where they differ. The flow's figure parser reads a line without a type as cells and nets, and takes a missing split as 1.0.
+
+**sta crashed counting fanout violators.** `sta::max_fanout_violation_count` crashed OpenSTA on the routed encoder. The violators are counted from report_check_types in the timing log.
+
+**Kit-rule script blind to pads.** A 0.5 x 5 um Metal2 line beside a 0.2 um line 0.26 um away with via pads every 0.9 um reaching to 0.215 um was never reported, because no single edge fragment ran over 1 um. The run is now the length of the wide line's outline that each neighbouring polygon faces within the search distance.
+
 ## Benches and tools
 
 **Channel over its CPU ceiling.** With the extracted comparator the channel bench took 18.7 s to 20.5 s of analysis at tt against its 20 s ceiling, most of it in model evaluation at 3,371 time points, two thirds of them forced by the 5 ns step. A 50 ns largest step lets the settling phase take longer steps and brought it to 8.7 s to 11.8 s with amp_v unchanged to 0.01 mV. The same change to the supply bench stopped on its timestep during the supply ramp, so that bench keeps its 10 ns step (46 s at tt against 60 s).
@@ -101,3 +131,8 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **Scratch runs on the wrong kit.** ngspice started without `PDK=ihp-sg13g2` reads the OSDI paths of the default kit from `.spiceinit`. Scratch scripts export it.
 
 **Decision record voided at -1 mV.** The first decision-time record lost its whole run when comparator 4 decided against a -1 mV overdrive, because signoff voids a run whose measure fails while other lines use it. The record lists that measure in may_fail and writes the wrong decision as an outcome.
+
+**Encoder as transistors in the supply bench.** With the routed encoder on the kit's standard cells and clk at 50 MHz over the whole 40 us measurement, each cycle cost about 75 accepted and 30 rejected time points at about 15 ms an iteration, 363 s for 50 cycles, so one tt run would take 4 to 6 hours. clk now runs for 50 cycles around capture, and the clocked cycles' own current over the idle encoder is added for the rest of the measurement (pending list). Gear integration stopped 1.5 us into the supply ramp where the hold latches snap to their power-up state, so the bench uses trapezoidal steps at reltol 1e-4. With the switched-tail comparator the same bench also stopped at 2.4 us on vref, with Gear and with gmin raised; with the unswitched tail it runs through (549 s of analysis at tt).
+
+**Channel time under load.** One channel run at tt took 24 s to 38 s of analysis time for 3,261 to 4,228 iterations with seven other runs on the machine, against 9.8 s for 4,189 iterations on a quiet machine. The channel's ceiling of 20 s holds only when it has a core to itself.
+
