@@ -24,7 +24,7 @@ xin_n sense_n inn common vdd sg13_hv_pmos w=8u l=0.5u ng=2
 * The pair drives the NMOS latch directly. A PMOS latch stacked under the pair would
 * lift the pair's drains to VTn + |VTp| before regeneration, above the 1.1 V where the
 * pair leaves saturation at the T7 tap (0.40 V). Here they regenerate near VTn.
-* 7 mV sigma at 2 um^2, divided by the integration gain of 7.5 to 8.4
+* 7 mV sigma at 2 um^2, divided by the integration gain of 6.0 to 7.4 (extracted)
 xlatch_p sense_p sense_n vss vss sg13_hv_nmos w=2u l=1u
 xlatch_n sense_n sense_p vss vss sg13_hv_nmos w=2u l=1u
 

@@ -3,8 +3,9 @@ CLARE design review
 
 The plan was read by reviewers who had only the requirements and the plan. They worked concrete
 cases through it by hand and reported the faults they could show. A second reading of the plan
-and the specification added the cases C1 to C4, and a review of the design as landed added
-R10 to R14. Each row gives the failing case, its severity,
+and the specification added the cases C1 to C4, a review of the design as landed added
+R10 to R14, and a second review of the signed-off design added R15 to R27, each with a case
+it ran on copies of the CI run folders. Each row gives the failing case, its severity,
 the fix that went into the design (or the reason for none) and the run that covers it.
 
 .. list-table::
@@ -176,3 +177,147 @@ the fix that went into the design (or the reason for none) and the run that cove
      - ``make kit_margin`` at tt and ff_cold: comparator 5.4 mV to 5.6 mV sigma against 10 mV,
        amplifier output offset 22.4 mV sigma against its 20 mV budget (datasheet, Margin
        against a kit update).
+   * - R15
+     - The code rows can pass without a decision. The channel bench set no start state for
+       the hold latches, and with the strobe held low tt 120 kOhm read 7 and ff_cold 5 kOhm
+       read 0, both with code_err 0.
+     - serious
+     - Every hold latch starts opposite to its decision (channel_fixture.inc), and the bench
+       reads d1 to d7 before the strobe, while it is high and after it. A code counts only
+       where every decision changed during the strobe and was held.
+     - The code rows. With the strobe held low every code row fails (all 25 points at tt,
+       one centre and test_recovery at each other corner, a scratch copy of the bench). The
+       planted fault strobe_swapped swaps strobe_hv and strobe_hv_b at the bank and fails
+       function_tt, though every code it reads is right.
+   * - R16
+     - The comparator's common node had no level between strobes. In the channel's start
+       state the integration gain at T1, ss_hot, was 3.10 against 4.
+     - serious
+     - The tail switch is gone. The tail runs into the pair all the time and the reset
+       switches hold the sense nodes at vss between strobes, so common idles at its operating
+       level (7.3 uA more a comparator). A keep-alive current under a switched tail was tried
+       and left the gain at 3.80 at ff_cold (doc/failures.md). comp_offset and comp_decision
+       start from the channel's operating point with a throw-away strobe first. The new
+       netlist was reviewed before it was drawn (table below).
+     - comp_integration_gain at every corner in that state (6.03 to 7.44 extracted), the
+       offset rows (3.90 mV to 4.11 mV sigma), ``make crossings``.
+   * - R17
+     - The pair's n-well on common had a junction to the substrate that the extraction does
+       not give, worth 4 ns of decision time at ss_hot.
+     - serious
+     - The pair's body is on vdd and the pair sits in the supply's well, so the junction is on
+       the supply. signoff's extraction gives no well junction and refuses the kit's ddnwpsub
+       in a project-made netlist, so keeping the well on common would have needed a capacitor
+       stand-in.
+     - decision_time and the offset rows on the new layout, which has no well on a signal net.
+   * - R18
+     - Decision time was timed on comparator 4 only, with overdrive from the ideal tap.
+     - serious
+     - comp_decision bisects the trip points of comparators 1, 4 and 7 in the bank to 0.1 mV,
+       then times each at 5 mV either side of its own trip. t_decide_ns is the slowest of six.
+     - decision_time: 10.17 ns at ss_hot (comparator 4, bus below its trip), hold_errors 0.
+   * - R19
+     - The sense nodes were not routed as mirror images (7.36 against 7.06 fF), which gave
+       -1.05 mV of systematic offset between stiff sources at tt.
+     - medium
+     - Metal3 sense bars of equal length over every pair gate, both latch crossings on Metal2
+       with their gate contacts alike, the pair in the wide vdd well so that no inp finger is
+       outermost, and two trims measured on the extraction: 7.966 and 7.947 fF, 0.345 and
+       0.352 fF to rst, 1.447 fF each to common.
+     - The project row comp_balance (0.5 mV) in signoff/clare_core.toml: 0.05 mV to 0.15 mV.
+   * - R20
+     - Nothing bounded the systematic offset, and the layout fault tested only connectivity.
+     - medium
+     - The row of R19 with a planted matching fault.
+     - sense_p_stub adds 0.91 fF of Metal2 to sense_p and fails comp_balance (2.25 mV to
+       2.80 mV). latch_own_drain is still caught by LVS.
+   * - R21
+     - No planted fault could move the model's agreement figure.
+     - medium
+     - test_residue_sign writes the model's test-mode trip by hand with the kickback residue
+       subtracted.
+     - model_trip_agreement fails with it (18.6 mV at tt on the comparator before R16's
+       change, and in the faults check of CI).
+   * - R22
+     - The flow's derate figure was a constant.
+     - medium
+     - timing.tcl applies the derate, writes the SDC after it, and the figure is the smallest
+       margin of the early and late factors read back from that file, on cells and nets. The
+       underated slacks are printed beside the derated ones, each log names its Liberty, and
+       slew, capacitance and fanout violators are a figure.
+     - encoder_derate and the project row encoder_electrical; tests of flow/figures.py with
+       early and late swapped.
+   * - R23
+     - The supply row left out the encoder.
+     - medium
+     - The supply bench runs the routed encoder on the kit's standard-cell SPICE with its SPEF
+       wire capacitance. clk runs for 50 cycles around capture, and the clocked cycles' own
+       current is added for the rest of the measurement, because a clock over all 40 us would
+       take hours (on the pending list). d1 to d7 carry the encoder's pin loads.
+     - supply_current: 101.0 uA at tt (87.0 uA with clk only around capture, 14.3 uA for the
+       encoder while clocked).
+   * - R24
+     - The encoder's check count did not prove 128 inputs, and multi-bubble inputs were
+       compared with nothing.
+     - low
+     - enc_sim counts only comparisons of the encoder's outputs, prints the distinct inputs
+       (128), and compares every code and tdo sequence with a table that logic/encoder_table.py
+       writes from the Gray code's definition.
+     - enc_sim: failures 0, checks 1935, inputs 128 (project row encoder_bench_inputs);
+       vote_lost_term still fails it.
+   * - R25
+     - The kit-rule script measured a parallel run one edge fragment at a time.
+     - low
+     - The run is the length of the wide line's outline that each neighbouring polygon faces.
+     - The via-pad case in the tests of layout/rules.py; ``make rules`` on every drawn cell.
+   * - R26
+     - The floorplan is never checked by signoff.
+     - low
+     - Not fixed yet. The floorplan becomes the channel's macro with its own configuration
+       once the amplifier and the test mux are drawn, which is the next layout work.
+     - DRC and LVS of that macro, when it exists.
+   * - R27
+     - ``make demo`` failed on a fresh clone.
+     - medium
+     - demo depends on the layout, and .ci/run runs ``make demo`` on its fresh clone before
+       ``make check``.
+     - .ci/run, with an empty HOME.
+
+Review of the comparator's idle state
+-------------------------------------
+
+The unswitched tail and the pair's body on vdd were reviewed before they were drawn, from the
+specification and the new netlist alone, with the reviewer's own fixture and simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 30 30
+
+   * - finding
+     - severity
+     - response
+     - covered by
+   * - Seven comparators strobed together kick a shared source. With 40 kOhm and 100 fF on
+       the shared input the bank's T7 trip moved by -26 mV, and a bus 5 mV below T7 was
+       decided wrongly.
+     - serious in that fixture
+     - The channel already has what the fix asks for: C_bus (2.9 pF of MIM) on the bus and
+       0.43 pF on each tap. Trip points are judged in the bank of seven, in the channel.
+     - The model bench's trip points in the whole channel, both modes (model_trip_agreement),
+       and the code rows.
+   * - Both detectors can trip on the metastable plateau, and t glitches for about 1 ns at
+       1 uV of input (ss, 85 C).
+     - low
+     - Not changed. capture samples t 40 ns or more after the strobe edge (ports table), long
+       after any such glitch.
+     - The channel's decision reads while the strobe is high and after it.
+   * - The integration gain in the comments (7.5 to 8.4) is higher than the reviewer's 6.1 to
+       7.4 by another method, and the offset sigma is 4.3 mV rather than 3.4 mV.
+     - low
+     - The comments and the datasheet give comp_offset's extracted figures (6.03 to 7.44, and
+       3.90 mV to 4.11 mV sigma).
+     - comp_integration_gain and the offset rows.
+   * - The cell needs a strobe at vdd level.
+     - low
+     - It is driven by clare_lvlup, and the datasheet's ports table says so.
+     - lvlup_delay.
