@@ -8,6 +8,9 @@ vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 ibias pbias 0 1u
 xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
+* the amplifier's 1 pF on pbias, as in the channel
+* Without it two of 30 tt samples stopped on their timestep at pbias after the throw-away strobe.
+xcpb pbias vdd cap_cmim w=25.8u l=25.8u
 
 * strobe through the level shifter, with the wiring along the bank
 * A throw-away strobe of 30 ns comes first and the measured one at strobe_at, so that the

@@ -65,7 +65,7 @@ The supply row leaves out the encoder, which d_cosim runs without drawing curren
 
 **Ladder.** Thirty 10 kOhm rhigh units draw 4 uA from vref. The taps carry 0.43 pF each, a seventh of the bus capacitance, so that one comparator's kickback on its tap matches the kickback of seven on the bus. vref loading through its 500 Ohm moves the taps by up to 2.2 mV.
 
-**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 7.1 uA current source in series with the strobe switch, near gm/ID 12.9. The source is ten w = 2 um, l = 2 um units against the amplifier's 2.8/2 pbias diode. The pair drives an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode and let the latch offset through undivided. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. Each comparator holds pbias to vdd with a local MOS capacitor, because seven tails switching at once would otherwise pull the shared line by 0.1 V. After a decision the losing side keeps the tail current until strobe falls, so a short strobe (40 ns to 50 ns) keeps the average current down. On the extracted comparator the integration gain is 4.53 to 5.85 over the corners, below the 8 first estimated, and the offset still meets the stretch target.
+**Comparator.** The input pair (w = 8 um, l = 0.5 um, 4 um² a device) runs from a 7.1 uA current source, near gm/ID 12.9. The source is ten w = 2 um, l = 2 um units against the amplifier's 2.8/2 pbias diode, and it is never switched. While strobe is low its current runs through the pair into the reset switches, which hold both sense nodes at vss, so the pair's common node idles at its operating level and the first strobe after a long pause decides exactly like the next one. When strobe rises the reset opens and the pair integrates its input difference onto the sense nodes, which drive an NMOS latch directly. A PMOS latch stacked under the pair, as first planned, would have to lift the pair's drains to VTn + |VTp| before regeneration, and at T7 (0.40 V) that put the pair in triode. Strong-NMOS detectors follow the sense nodes into a NOR latch, which holds the decision while strobe is low and the sense nodes are reset. The pair's body is on vdd, so the pair sits in the supply's well and no well junction loads common. At T1, ss_cold, 2.7 V, common sits at 2.15 V, which leaves the tail source 0.51 V. Each comparator holds pbias to vdd with a local MOS capacitor (about 0.6 pF) against the kick of its tail's drain at each decision. The cell takes strobe at vdd level from clare_lvlup, and its reset inverter works from strobe alone, so strobe_b drives nothing inside the cell. The unswitched tails cost 7.3 uA a comparator between strobes, 51 uA for the bank. On the extracted comparator the integration gain is 6.03 to 7.44 over the corners, in the state the channel really has.
 
 **Test mux.** Two transmission gates select amp or atest, and C_bus (2.9 pF of MIM) sits on the comparator side, so the bus sees the same capacitance in both modes.
 
@@ -155,9 +155,9 @@ At -1 mV the comparator decided against the overdrive, so its nominal offset in 
 
 The encoder (logic/clare_encoder.sv) takes a majority of each decision and its two neighbours, with a 1 below comparator 1 and a 0 above comparator 7, and decodes the corrected thermometer through Gray to binary. capture loads the code register and, in a 7-bit shift register, the raw decisions, which clk then shifts out on tdo while test_en is high, comparator 7 first. capture wins over shift. rst_n clears both registers without a clock.
 
-Its testbench (logic/clare_encoder_tb.sv) captures all 128 values of t and compares the code with a reference model that votes by summing each bit with its neighbours and counts the ones. Where the vote leaves a clean thermometer (68 inputs) the code must match exactly. Every single bubble (36 inputs) must also read within one of each clean code next to it. The bench shifts three patterns out on tdo and checks the order, that code holds while shifting, that a clock with test_en low does not shift, and that capture wins over shift. The reset test (logic/clare_encoder_reset_tb.sv) holds rst_n low with every input unknown and clk still, then running through 0, 1 and unknown, and releases it with the inputs still unknown, counting unknown output bits at five points.
+Its testbench (logic/clare_encoder_tb.sv) captures all 128 values of t and compares the code and the whole tdo sequence of each with a table that logic/encoder_table.py writes from the encoder's documented behaviour, not from the RTL: the vote, then each Gray bit read from the thermometer edges of its runs (T1 and not T3 or T5 and not T7, T2 and not T6, T4), then Gray to binary. It also checks that code holds while shifting, that a clock with test_en low does not shift, and that capture wins over shift. Only comparisons of the encoder's outputs count as checks, and the bench prints the number of distinct inputs it checked. The reset test (logic/clare_encoder_reset_tb.sv) holds rst_n low with every input unknown and clk still, then running through 0, 1 and unknown, and releases it with the inputs still unknown, counting unknown output bits at five points.
 
-The flow script (flow/run_flow.sh) runs the stock OpenROAD flow on the kit's 1.2 V cells with a 20 ns clock and both the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in repair. Inputs and outputs take a fifth of the period each. OpenSTA then times the routed netlist with its parasitics at each corner alone with a 5 % derate on cell and net delays (early 0.95, late 1.05). The flow's own LVS is not run, because it fails as installed. The core is 60 x 60 um, wider than the 1100 um² of cells needs, because the power grid's TopMetal straps do not fit in a smaller one.
+The flow script (flow/run_flow.sh) runs the stock OpenROAD flow on the kit's 1.2 V cells with a 20 ns clock and both the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in repair. Inputs and outputs take a fifth of the period each. OpenSTA then times the routed netlist with its parasitics at each corner alone. timing.tcl sets a 5 % derate on cell and net delays, writes the constraints out after it, and the derate figure is the smallest margin of the early and late factors read back from that file. The underated slacks are printed beside the derated ones, each timing log names its Liberty, and the slew, capacitance and fanout violators are counted. The flow's own LVS is not run, because it fails as installed. The core is 60 x 60 um, wider than the cells need, because the power grid's TopMetal straps do not fit in a smaller one.
 
 | figure | limit | result |
 |---|---|---|
@@ -169,9 +169,9 @@ The flow script (flow/run_flow.sh) runs the stock OpenROAD flow on the kit's 1.2
 | worst slack at the fast corner, 5 % derate | 0 ns at least | 0.19 ns (hold; setup 15.5 ns) |
 | vdd_d current at 50 MHz, estimate from the typical Liberty | | 27.0 uA |
 
-The current is OpenSTA's report_power on the routed netlist at 1.2 V with clk running at 50 MHz and capture and t toggling once in 10,000 cycles, so it is an estimate, not a simulation. The ten flops' clock pins take 25 uW of its 32 uW and the clock tree 7 uW. It is about twice the plan's 13 uA, and with the 34 uA of the analog channel the total stays well inside 120 uA. clk only needs to run for capture and test-mode shifting, and the figure assumes it runs all the time.
+The supply bench simulates the routed encoder as transistors on the kit's standard-cell SPICE with its SPEF wire capacitance (flow/routed_spice.py writes the subcircuit from 6_final.v and 6_final.spef), beside the whole analog channel. clk runs at 50 MHz for 50 cycles around capture, and the clocked cycles' own current over the idle encoder is added for the other 39 us of the measurement, so supply.idd_ua holds for clk running all the time. A clock over the whole 40 us would take 4 to 6 hours of ngspice CPU. The encoder draws 14.3 uA from 1.2 V while clocked, close to the plan's 13 uA and half of OpenSTA's Liberty estimate of 27.0 uA. clk only needs to run for capture and test-mode shifting. Each decision d_k drives one buffer input of the encoder (2.26 fF) over 1.5 fF to 2.4 fF of routed wire, and benches/encoder_pins.inc, written by the same script, puts that load on d1 to d7 in every channel bench.
 
-Inputs with two or more bubbles left after the vote (60 of the 128) are only checked for a known code. The Gray decode gives them codes that can be far from the count of ones (0001100 reads 7, 1100111 reads 0, t[6:0] written comparator 7 first). Such a pattern needs a comparator to decide wrongly with its tap 120 mV or more from the bus, far beyond the comparators' 3.3 mV offset sigma.
+Inputs with two or more bubbles left after the vote (60 of the 128) are compared with the table like every other input. The Gray decode gives them codes that can be far from the count of ones (0001100 reads 7, 1100111 reads 0, t[6:0] written comparator 7 first). Such a pattern needs a comparator to decide wrongly with its tap 120 mV or more from the bus, far beyond the comparators' 4 mV offset sigma.
 
 ## Layout
 
@@ -179,14 +179,14 @@ The comparator, the ladder and the level shifter are drawn by layout/clare_core.
 
 | cell | size | area | matching |
 |---|---|---|---|
-| clare_comp | 36.0 x 34.2 um | 1231 um² | input pair as A-B, dummy, B-A (two two-finger halves a device), each sense node with two end drains; NMOS latch side by side with dummies; sense_p and sense_n as mirror images (7.36 and 7.06 fF of extracted wiring) |
+| clare_comp | 36.0 x 34.2 um | 1231 um² | input pair as A-B, dummy, B-A (two two-finger halves a device), each sense node with two end drains; NMOS latch side by side with dummies; sense_p and sense_n as mirror images with trims (7.966 and 7.947 fF of extracted wiring, 0.10 mV between stiff sources at tt) |
 | clare_ladder | 201.9 x 41.8 um | 8439 um² | thirty rhigh units and two dummies in one row at one pitch and orientation, joined by Metal1 at alternate ends; tap capacitors in a line under the row, each under its tap |
 | clare_lvlup | 29.6 x 9.1 um | 269 um² | pull-downs and loads as mirror images, the buffer on up_b mirrored by the dummy on up (3.75 and 3.55 fF) |
 | clare_core (floorplan) | 266.0 x 86.0 um | 22876 um² | seven comparators abutted at 36 um over the ladder, tap 4 straight under comparator 4, the other taps jogging on Metal3 |
 
 ![clare_comp](plots/clare_comp.png)
 
-In the comparator the pair sits in an n-well of its own on common, with the MOS capacitor halves on pbias on either side and the tail source and switch above. The latch, reset and detectors stack on the cell's axis, and the NOR latch halves and their inverters sit left (clear) and right (set). The output inverter's PMOS has its own well on vdd_d. Metal3 trunks cross the whole width, so abutted comparators join them. From the bottom they are vss, the bus, vss, then pbias and vdd, vss, vdd, vdd_d, and strobe_b and strobe as a pair at the top, as far from the bus as the cell allows.
+In the comparator the pair sits in the wide vdd well with the MOS capacitor halves on pbias on either side and the tail source above, so no pair finger lies next to a well edge. sense_p and sense_n run on Metal3 bars of equal length over every pair gate, rise on Metal2 as mirror images, and cross to the latch gates on Metal2 with both gate contacts alike. Two trims measured on the extraction (a 0.5 um run-on of the sense_p bar over the outer dummies and a 1.3 um Metal2 stub on sense_n) leave 7.966 and 7.947 fF on the two nodes, 0.345 and 0.352 fF to rst and 1.447 fF each to common. The latch, reset and detectors stack on the cell's axis, and the NOR latch halves and their inverters sit left (clear) and right (set). The output inverter's PMOS has its own well on vdd_d. Metal3 trunks cross the whole width, so abutted comparators join them. From the bottom they are vss, the bus, vss, then pbias and vdd, vss, vdd, vdd_d, and strobe_b and strobe as a pair at the top, as far from the bus as the cell allows.
 
 ![clare_ladder](plots/clare_ladder.png)
 
@@ -286,10 +286,11 @@ With the newer parameters the comparator still meets its row and the stretch tar
 ## Limitations
 
 - The amplifier and the test mux are not drawn, so they are simulated from their schematics with estimated wire loads.
-- While strobe is low the comparator's common node has no defined level. Its start differs between comp_offset and the channel, which moves nominal trip points by 1.5 mV to 3.7 mV (doc/failures.md). The model bench starts its block simulation and its trip searches alike, from the channel's operating point.
+- The comparators' tails run all the time, so the bank draws 51 uA between strobes. A switched tail left the pair's common node without a defined level (doc/failures.md).
+- strobe_b drives nothing inside clare_comp. The level shifter still makes it, and the bank's strobe_b trunk stays drawn.
+- The supply bench clocks the encoder for 50 cycles around capture and adds the clocked current for the rest of the measurement, because a clock over all 40 us would take hours of CPU. This is on the pending list.
 - The kit's DRC deck measures the wide-line spaces with shielding and can pass two wide lines that are too close. layout/rules.py measures them without shielding.
 - comp_offset places the other six comparators on the bus as two merged groups of three with scaled widths, to stay inside its CPU budget. On one seed that stand-in agreed with six real comparators within 0.4 mV.
 - ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise of its input pair.
-- At ss_cold, comp_offset and lvlup reach their operating point only through ngspice's transient fallback, which signoff notes in clare-ci-4. Their rows are met there, and the whole-channel benches, which carry 1 TOhm shunts, reach theirs directly.
-- The encoder's vdd_d current is an estimate from the kit's Liberty, because d_cosim draws no current.
-- Encoder inputs with two or more bubbles left after the vote are only checked for a known code (section Encoder).
+- The whole-channel benches fail a run where a decision did not change at the strobe, so a comparator that decides against its expected side under mismatch fails codes_mismatch even where the code would be within one.
+- The floorplan (clare_core) is drawn but has no sign-off configuration of its own yet. It gets one as the channel's macro once the amplifier and the test mux are drawn.
