@@ -11,7 +11,7 @@ CLARE is the electrode-impedance check channel of a wirelessly powered neurostim
  atest ── 1 kOhm ─────────────────────────────────┘      strobe, test_en ── clare_lvlup (vdd_d to vdd)
 ```
 
-The amplifier is current-mode: two flipped voltage followers put the input difference across R1 (50 kOhm of rppd), cascoded mirrors copy the shunt currents, and their difference flows from vref through RG (200 kOhm), so amp = vref - 8 (vin_p - vin_n). A ladder of thirty rhigh units from vref gives the seven trip points 120 mV apart. Seven PMOS-input latch-type sense amplifiers compare the bus with their taps at the strobe edge. Their offset is not trimmed, so it is designed in: a 7.1 uA current-source tail keeps the input pair near gm/ID 13, and the pair drives an NMOS latch directly so that it stays in saturation down to the lowest tap. A NOR latch in each comparator holds the decision until the next strobe. The encoder removes single bubbles, decodes the thermometer through Gray to binary and, in test mode, shifts the raw decisions out on tdo.
+The amplifier is current-mode: two flipped voltage followers put the input difference across R1 (50 kOhm of rppd), cascoded mirrors copy the shunt currents, and their difference flows from vref through RG (200 kOhm), so amp = vref - 8 (vin_p - vin_n). A ladder of thirty rhigh units from vref gives the seven trip points 120 mV apart. Seven PMOS-input latch-type sense amplifiers compare the bus with their taps at the strobe edge. Their offset is not trimmed, so it is designed in: a 7.1 uA current-source tail keeps the input pair near gm/ID 13, and the pair drives an NMOS latch directly so that it stays in saturation down to the lowest tap. The tail is never switched. Between strobes its current runs into the reset switches, so the pair idles at its operating point and every decision starts from the same state. A NOR latch in each comparator holds the decision until the next strobe. The encoder removes single bubbles, decodes the thermometer through Gray to binary and, in test mode, shifts the raw decisions out on tdo.
 
 The design, its ports and its budgets are described in doc/datasheet.md. The review of the plan is in doc/design_review.rst and the failures met on the way in doc/failures.md.
 

@@ -198,7 +198,7 @@ The floorplan was extracted once with coupling (`make coupling`, Magic with the 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml, extracted comparator, ladder and shifter, commit b182495). Every row holds.
+`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml, extracted comparator, ladder and shifter). The amplifier, ladder and mux rows come from commit b182495. The comparator and shifter rows were run again on the unswitched tail and the balanced layout at commit 22f1f8b, with comp_decision timing comparators 1, 4 and 7 at 5 mV either side of their own trip points and comp_offset without the pbias capacitor that it has since. Every row holds.
 
 | bench | slow, -20 C, 3.6 V, vdd_d 1.08 V | fast, 85 C, 2.7 V, vdd_d 1.32 V | ss with res, cap bcs (85 C / -20 C) | ff with res, cap wcs, -20 C |
 |---|---|---|---|---|
@@ -206,17 +206,17 @@ The floorplan was extracted once with coupling (`make coupling`, Magic with the 
 | ia_step settling | 2.56 us | 1.84 us | 1.84 / 1.78 us | 2.56 us |
 | ia_step copy ratio | 0.99903 | 0.99907 | 0.99909 / 0.99891 | 0.99901 |
 | ladder_taps tap error | 1.34 mV | 2.84 mV | 2.84 / 2.23 mV | 1.34 mV |
-| comp_decision decision time | 9.28 ns | 8.27 ns | 10.57 / 9.75 ns | 8.16 ns |
+| comp_decision decision time | 9.81 ns | 8.69 ns | 10.19 / 9.14 ns | 8.47 ns |
 | comp_decision decisions lost | 0 | 0 | 0 / 0 | 0 |
-| comp_offset integration gain | 5.32 | 4.21 | 4.60 / 4.85 | 4.53 |
+| comp_offset integration gain | 7.41 | 5.61 | 6.03 / 7.39 | 6.69 |
 | mux_ron on resistance | 0.65 kOhm | 1.52 kOhm | 2.35 / 1.86 kOhm | 0.54 kOhm |
-| lvlup delay | 2.44 ns | 2.01 ns | 3.00 / 2.67 ns | 1.36 ns |
+| lvlup delay, strobe and strobe_b | 2.79 ns | 2.45 ns | 3.57 / 3.13 ns | 1.62 ns |
 
-The integration gain is lowest at the fast, hot, low-supply crossing, where gm/ID of the pair and the latch threshold are both lowest. With 10 uA tails it was 3.88 there, below its 4, and the tails now run at 7.1 uA (doc/failures.md).
+The integration gain is lowest at the fast, hot, low-supply crossing, where gm/ID of the pair and the latch threshold are both lowest. It was 3.88 there with 10 uA switched tails and 4.21 with 7.1 uA ones, and the unswitched tail takes it to 5.61.
 
 ## Device stress
 
-`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit b182495). On the extracted netlists 207 of 416 device fingers exceed 3.3 V, up to 4.00 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached.
+`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit b182495). On the extracted netlists 207 of 416 device fingers exceed 3.3 V, up to 4.00 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached. This record was made on the comparator with a switched tail (xswitch in the table) and has not been run again on the present one.
 
 | device | type | largest | corner |
 |---|---|---|---|
@@ -273,7 +273,7 @@ The integration gain is lowest at the fast, hot, low-supply crossing, where gm/I
 
 ## Margin against a kit update
 
-The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit b182495, extracted comparator, 30 samples; the installed column is the mismatch record records-2026-12-24-b182495). The geometry dependency of that change is not modelled.
+The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit b182495, extracted comparator, 30 samples; the installed column is the mismatch record records-2026-12-24-b182495). The geometry dependency of that change is not modelled. This record was made on the comparator with a switched tail and its pair's body on common, and it has not been run again on the present comparator, whose offset sigma with the installed kit is about 0.7 mV higher (section Mismatch records).
 
 | figure | installed kit | newer parameters | limit |
 |---|---|---|---|
