@@ -8,9 +8,6 @@ vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 ibias pbias 0 1u
 xbias pbias pbias vdd vdd sg13_hv_pmos w=2.8u l=2u
-* the amplifier's 1 pF on pbias, as in the channel
-* Without it two of 30 tt samples stopped on their timestep at pbias after the throw-away strobe.
-xcpb pbias vdd cap_cmim w=25.8u l=25.8u
 
 * strobe through the level shifter, with the wiring along the bank
 * A throw-away strobe of 30 ns comes first and the measured one at strobe_at, so that the
@@ -81,9 +78,10 @@ xlower lower inn strobe strobe_b pbias vdd 0 bank_load units=3
 .nodeset v(xlower.rst)={vdd} v(xlower.sense_p)=0 v(xlower.sense_n)=0 v(xlower.level_p)={vdd} v(xlower.level_n)={vdd}
 
 * Gear integration stalled on its timestep at pbias in 2 of 30 ff_cold samples, and so did
-* trapezoidal integration after the throw-away strobe until reltol went to 1e-4.
+* trapezoidal integration after the throw-away strobe until reltol went to 1e-4, and at tt
+* in one sample more until trtol=1 held the steps to their truncation error.
 * The channel's 1 TOhm shunts give the idle nodes the same operating point as there.
-.option method=trap reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 trtol=1 rshunt=1e12
 .csparam strobe_at={strobe_at}
 
 .control
