@@ -95,7 +95,7 @@ The model bench (benches/model, a command bench in signoff/clare.toml) runs the 
 
 The compared figure is the largest distance between the model's trip points and the transistors' over both modes and all seven comparators, at the amplifier output (normal mode referred by the measured gain). A second figure, a project row at 60 mV, is the largest distance of the model's tissue trip points from the code boundaries, at the output at the ideal gain of 8. The planted fault rg_unit_missing leaves one of the eight RG units out. The model then follows the gain of 7.0 from its block simulation and still agrees with the transistors, and the boundary row catches it (113.7 mV at tt).
 
-Run records-2026-12-24-b182495 (`make records` at commit b182495) gave, from the model bench:
+Run records-2026-12-24-b182495 (`make records` at commit b182495, on the comparator with a switched tail and its pair's body on common) gave, from the model bench. `make records` has not been run again on the present comparator, so this section, the mismatch records and the decision record below describe the previous design. In CI the model bench and its agreement row run on the present one.
 
 | corner | model against transistors, test / normal | model against the boundaries | gain | amplifier noise | comparator noise (estimate) | ngspice CPU |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, 
 
 ## Mismatch records
 
-`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-b182495, extracted comparator, schematic amplifier). records/sigmas.toml holds the sigmas that the model uses.
+`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-b182495, extracted comparator with a switched tail, schematic amplifier; not run again on the present comparator, whose sigmas in comp_offset's channel start state are 3.90 mV to 4.11 mV from 30-sample runs outside CI). records/sigmas.toml holds the sigmas that the model uses.
 
 | corner | amplifier output offset sigma | comparator offset sigma, T1 / T4 / T7 | comparator mean offset, T1 / T4 / T7 |
 |---|---|---|---|
@@ -140,7 +140,7 @@ comp_offset stands the rest of the bank in as two merged groups of three, so its
 
 ![offset histograms](plots/offset_histograms.png)
 
-Decision time against overdrive at ss_hot (records/decision_overdrive.csv, the bank of seven drawn comparators, comparator 4 at T4, strobe pin to t4 at vdd_d/2):
+Decision time against overdrive at ss_hot (records/decision_overdrive.csv, the bank of seven drawn comparators with switched tails, comparator 4 at T4 with overdrive from the ideal tap, strobe pin to t4 at vdd_d/2). records/decision_overdrive.sp now measures overdrive from comparator 4's own trip point and starts as the channel starts, but it has not been run yet:
 
 | overdrive | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV | 50 mV | 100 mV |
 |---|---|---|---|---|---|---|---|

@@ -44,7 +44,7 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Long steps across the idle gap.** With a 20 ns largest step to cross comp_offset's 3 us idle gap cheaply, the extracted comparator's decision was not monotonic in its input, and the bisection returned 2.0 mV and -2.3 mV at neighbouring taps (tt). With 0.1 ns steps it tripped at 0.375 mV at all three. A pulse source with a fixed count now puts a breakpoint every 0.5 ns for 12 ns from the measured strobe edge, which matches a run with 0.125 ns breakpoints and reltol 1e-4.
 
-**Timestep stall after the throw-away strobe.** 2 of 30 ff_cold samples of comp_offset (extracted) stopped with "Timestep too small" at pbias just after the throw-away strobe fell, with trapezoidal and with Gear integration. reltol=1e-4 ran both.
+**Timestep stall after the throw-away strobe.** 2 of 30 ff_cold samples of comp_offset (extracted) stopped with "Timestep too small" at pbias just after the throw-away strobe fell, with trapezoidal and with Gear integration. reltol=1e-4 ran both. With it, tt sample 26 still stopped at pbias 12 ns in, during a T4 search. Gear, xmu=0.4 and trtol=1 each ran that sample, but xmu stopped sample 10 instead. The amplifier's 1 pF on pbias, added to the bench as the channel has it, ran both samples but stopped 3 of 30 tt samples and 6 of 30 ff_cold samples in a CI run, so it was taken out again. The bench now uses trtol=1, which had run 4 samples at each corner without a stall when CI was started on it.
 
 **A decision read only after the strobe misses a swapped strobe.** With strobe_hv and strobe_hv_b swapped at the bank, the comparators are reset while strobe is high and decide within a few ns of its fall. Read only after the strobe, 120 kOhm at tt still read code 7 with code_err 0. The channel bench now reads every decision before the strobe, while it is still high, and after it.
 
