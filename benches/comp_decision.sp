@@ -78,8 +78,10 @@ cload7 t7 0 5f
 
 * the channel's 1 TOhm shunts, so that the idle nodes find the channel's operating point
 * Trapezoidal integration timed a decision within 0.01 ns of a run with 0.1 ns steps, Gear
-* only within 0.1 ns and with 50 % more iterations.
-.option method=trap rshunt=1e12
+* only within 0.1 ns and with 50 % more iterations. With the default tolerances it stopped
+* on its timestep at pbias at ff_cold, and with trtol=1 alone at tt and ff_cold, each on a
+* latch's decision; with reltol=1e-4 as well it ran at every corner, as in comp_offset.
+.option method=trap reltol=1e-4 trtol=1 rshunt=1e12
 .csparam half_vdd_d={vdd_d/2}
 .csparam strobe_at={strobe_at}
 

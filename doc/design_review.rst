@@ -234,10 +234,14 @@ the fix that went into the design (or the reason for none) and the run that cove
    * - R21
      - No planted fault could move the model's agreement figure.
      - medium
-     - test_residue_sign writes the model's test-mode trip by hand with the kickback residue
-       subtracted.
-     - model_trip_agreement fails with it (18.6 mV at tt on the comparator before R16's
-       change, and in the faults check of CI).
+     - amp_gain_sign makes the model's amplifier output rise with the input. The first
+       fault, the test-mode residue with the wrong sign, moved the trips by 18.6 mV on the
+       switched-tail comparator but by under 1 mV on R16's unswitched tail, and CI's faults
+       check found it uncaught; at 12 mV the row sees only the ladder's ratios, vref and
+       the gain.
+     - model_trip_agreement fails with it: 18.6 mV at tt (scratch run of the model bench),
+       the edge of the transistor search's widest window, with the model's normal-mode
+       trips at -10 mV to -100 mV of input; the faults check of CI runs it at every corner.
    * - R22
      - The flow's derate figure was a constant.
      - medium

@@ -78,8 +78,9 @@ cload7 t7 0 5f
 
 * the channel's 1 TOhm shunts, so that the idle nodes find the channel's operating point
 * Trapezoidal integration timed a decision within 0.01 ns of a run with 0.1 ns steps, Gear
-* only within 0.1 ns and with 50 % more iterations.
-.option method=trap rshunt=1e12
+* only within 0.1 ns and with 50 % more iterations. The tolerances are comp_decision's, with
+* which that bench ran at every corner.
+.option method=trap reltol=1e-4 trtol=1 rshunt=1e12
 .csparam half_vdd_d={vdd_d/2}
 .csparam strobe_at={strobe_at}
 

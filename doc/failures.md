@@ -136,3 +136,7 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 **Channel time under load.** One channel run at tt took 24 s to 38 s of analysis time for 3,261 to 4,228 iterations with seven other runs on the machine, against 9.8 s for 4,189 iterations on a quiet machine. The channel's ceiling of 20 s holds only when it has a core to itself.
 
+
+**comp_decision stopped at pbias.** On the unswitched tail, the ff_cold run of comp_decision in CI stopped on its timestep at pbias ("timestep too small") as comparator 4 decided on the throw-away strobe, so its trip search read no level and decision_hold failed at that corner (and so did the nand_sr_latch fault, which needs the row to pass without it). With trtol=1 alone the tt and ff_cold runs still stopped at pbias on a latch's decision. With reltol=1e-4 as well, as comp_offset has, the four corners ran through, at 400 s to 450 s of CPU each against 220 s to 260 s (scratch runs of CI's decks at commit 17b3a90).
+
+**A model fault that no longer moved the model.** The planted slip that took the test-mode residue with the wrong sign moved the model's trips by 18.6 mV on the switched-tail comparator, but the unswitched tail leaves residues of 0.4 mV at most, so the slip moved them by under 1 mV and model_trip_agreement (12 mV) passed with it in CI. At 12 mV the row sees only the ladder's ratios, vref and the amplifier's gain; the planted slip is now the gain's sign (amp_gain_sign), which gave 18.6 mV at tt, the transistor search's widest window, in a scratch run.
