@@ -3,6 +3,9 @@ Comparator decision time against overdrive from comparator 4's own trip point, T
 * comparator under test and the decision that it must make at the measured strobe
 .param under=4 decide=1 strobe_at=4u
 
+* how far the tap under test sits to the far side of the bus for the throw-away strobe
+.param away=50m
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
@@ -20,10 +23,10 @@ cw_strobe strobe 0 20f
 cw_strobe_b strobe_b 0 20f
 
 * ladder taps through their Thevenin resistance, 18.7 kOhm at T1 to 74.7 kOhm at T5
-* For the throw-away strobe the tap under test sits 50 mV to the far side of the bus, so
-* that its latch then holds the opposite of the measured decision. The tap is back
-* 3.9 us, over 100 time constants, before the measured strobe.
-.func tap(k, level) {level + (k == under) * 50m * (1 - 2 * decide)}
+* For the throw-away strobe the tap under test sits 50 mV to the far side of the bus, past
+* the overdrive, so that its latch then holds the opposite of the measured decision. The
+* tap is back 3.9 us, over 100 time constants, before the measured strobe.
+.func tap(k, level) {level + (k == under) * away * (1 - 2 * decide)}
 vladder1 ladder1 0 pwl(0 {tap(1, 1.12)} 80n {tap(1, 1.12)} 100n 1.12)
 vladder2 ladder2 0 1.00
 vladder3 ladder3 0 0.88
@@ -158,7 +161,9 @@ while k lt cases
   let vin = overdrive[k]
   let expected = vin gt 0
   let bus_v = trip - vin
+  let far = 50m + abs(vin)
   alterparam decide = $&expected
+  alterparam away = $&far
   reset
   save v(strobe_in) v(t4)
   alter vamp dc = $&bus_v
