@@ -118,6 +118,7 @@ let before = -1
 let decided = -1
 let late = -1
 let kept = 0
+let delay = -1
 let read_at = strobe_at + 45n
 let edge_from = strobe_at - 2n
 let late_at = strobe_at + 152n
@@ -183,7 +184,7 @@ while k lt cases
       meas tran decided when v(t4)=half_vdd_d fall=1 from=$&edge > /dev/null
     end
   end
-  let delay = (decided - edge) * 1e9
+  let const.delay = (decided - edge) * 1e9
   destroy all
 
   * A small overdrive may lose to the noise of the search's 0.1 mV resolution. t4 then

@@ -127,14 +127,16 @@ Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, 
 
 ## Mismatch records
 
-`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-b182495, extracted comparator with a switched tail, schematic amplifier; not run again on the present comparator, whose sigmas in comp_offset's channel start state are 3.90 mV to 4.11 mV from 30-sample runs outside CI). records/sigmas.toml holds the sigmas that the model uses.
+`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-ad41f5f, extracted comparator with its unswitched tail and its pair's body on vdd, each sample starting as the channel starts, after a throw-away strobe; schematic amplifier). records/sigmas.toml holds the sigmas that the model uses.
 
 | corner | amplifier output offset sigma | comparator offset sigma, T1 / T4 / T7 | comparator mean offset, T1 / T4 / T7 |
 |---|---|---|---|
-| tt | 15.12 mV | 3.26 / 3.31 / 3.32 mV | 2.86 / 1.50 / 3.43 mV |
-| ss_hot | 14.81 mV | 3.22 / 3.23 / 3.27 mV | 2.91 / 1.69 / 3.36 mV |
-| ss_cold | 17.11 mV | 3.17 / 3.33 / 3.17 mV | -1.19 / 0.63 / 3.10 mV |
-| ff_cold | 15.04 mV | 3.33 / 3.39 / 3.42 mV | 1.30 / 0.90 / 3.56 mV |
+| tt | 15.12 mV | 4.01 / 4.03 / 4.06 mV | -0.56 / 0.42 / 1.61 mV |
+| ss_hot | 14.81 mV | 3.93 / 3.95 / 3.97 mV | -0.54 / 0.40 / 1.59 mV |
+| ss_cold | 17.11 mV | 3.89 / 3.93 / 3.94 mV | -0.62 / 0.37 / 1.56 mV |
+| ff_cold | 15.04 mV | 4.07 / 4.09 / 4.11 mV | -0.57 / 0.48 / 1.73 mV |
+
+The comparator's sigma is about 0.7 mV above the switched tail's (3.17 mV to 3.42 mV in records-2026-12-24-b182495, measured without the throw-away strobe). The two cells differ in the tail's idle state, in the pair's body (vdd now, common then) and in the layout's sense routing; no run has split the 0.7 mV between them.
 
 comp_offset stands the rest of the bank in as two merged groups of three, so its mean offsets include a residue of that stand-in and of its Thevenin tap network, and differ from the model bench's offsets between stiff sources by up to 3 mV. The model takes its nominal offsets from its own bank of seven.
 
