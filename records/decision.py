@@ -86,8 +86,9 @@ def main(arguments):
     head = record_file.header(run, COMMAND, [
         f"signoff sim records/decision.toml {BENCH} --corner {options.corner}, nominal devices.",
         "The seven comparators and the level shifter are simulated from their extracted layouts.",
-        "Comparator 4 decides at T4 (0.76 V).",
-        "Overdrive is tap minus bus. t_decide_ns runs from the strobe pin to t4, both at vdd_d/2.",
+        "Comparator 4 decides at T4 (0.76 V), after a throw-away strobe that it decided the other way.",
+        "Overdrive is comparator 4's own trip point, bisected first to 0.1 mV, minus the bus.",
+        "t_decide_ns runs from the strobe pin to t4, both at vdd_d/2.",
         "A wrong outcome is a decision against the overdrive's sign, which leaves no edge to time.",
     ])
     record_file.write_table(options.csv, head, COLUMNS, rows(options.corner, decisions))

@@ -102,11 +102,11 @@ def decision_overdrive(records):
     run, corner, decisions = read_decisions(Path(records) / "decision_overdrive.csv")
     figure, axis = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
 
-    for sign, label, marker in ((1, "bus below tap, t4 rises", "o"), (-1, "bus above tap, t4 falls", "s")):
+    for sign, label, marker in ((1, "bus below trip point, t4 rises", "o"), (-1, "bus above trip point, t4 falls", "s")):
         points = sorted((abs(overdrive), time) for overdrive, time in decisions if overdrive * sign > 0 and time is not None)
         axis.plot([point[0] for point in points], [point[1] for point in points], marker=marker, markersize=4, label=label)
     axis.set_xscale("log")
-    axis.set_xlabel("overdrive, |tap - bus| (mV)", fontsize=8)
+    axis.set_xlabel("overdrive, |trip point - bus| (mV)", fontsize=8)
     axis.set_ylabel("strobe pin to t4 (ns)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(True, which="both", linewidth=0.3)

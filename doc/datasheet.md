@@ -95,16 +95,16 @@ The model bench (benches/model, a command bench in signoff/clare.toml) runs the 
 
 The compared figure is the largest distance between the model's trip points and the transistors' over both modes and all seven comparators, at the amplifier output (normal mode referred by the measured gain). A second figure, a project row at 60 mV, is the largest distance of the model's tissue trip points from the code boundaries, at the output at the ideal gain of 8. The planted fault rg_unit_missing leaves one of the eight RG units out. The model then follows the gain of 7.0 from its block simulation and still agrees with the transistors, and the boundary row catches it (113.7 mV at tt).
 
-Run records-2026-12-24-b182495 (`make records` at commit b182495, on the comparator with a switched tail and its pair's body on common) gave, from the model bench. `make records` has not been run again on the present comparator, so this section, the mismatch records and the decision record below describe the previous design. In CI the model bench and its agreement row run on the present one.
+Run records-2026-12-24-71c892d (`make records` at commit 71c892d, on the comparator with its unswitched tail and its pair's body on vdd) gave, from the model bench:
 
 | corner | model against transistors, test / normal | model against the boundaries | gain | amplifier noise | comparator noise (estimate) | ngspice CPU |
 |---|---|---|---|---|---|---|
-| tt | 1.8 / 0.6 mV | 2.91 mV | 7.987 | 0.42 mV rms | 0.28 mV rms | 89 s |
-| ss_hot | 1.8 / 0.6 mV | 3.71 mV | 7.986 | 0.44 mV rms | 0.30 mV rms | 89 s |
-| ss_cold | 1.8 / 0.6 mV | 3.41 mV | 7.988 | 0.38 mV rms | 0.22 mV rms | 88 s |
-| ff_cold | 3.0 / 0.6 mV | 5.27 mV | 7.991 | 0.40 mV rms | 0.26 mV rms | 90 s |
+| tt | 0.61 / 0.60 mV | 1.72 mV | 7.987 | 0.42 mV rms | 0.27 mV rms | 165 s |
+| ss_hot | 0.60 / 0.60 mV | 2.07 mV | 7.986 | 0.44 mV rms | 0.31 mV rms | 149 s |
+| ss_cold | 0.60 / 0.60 mV | 1.91 mV | 7.988 | 0.38 mV rms | 0.24 mV rms | 140 s |
+| ff_cold | 0.60 / 0.60 mV | 1.05 mV | 7.991 | 0.40 mV rms | 0.24 mV rms | 152 s |
 
-The CPU time is the sum of the bench's ngspice runs, against a ceiling of 120 s a corner. In CI (clare-ci-4, 8 runs at once on 8 cores) it was 93.8 s to 104.5 s, and at ss_cold the three search decks reported 84.5 s of ngspice analysis time. The offsets between stiff sources are 0.5 mV to 1.3 mV. The residues are -5.2 mV to 1.1 mV in normal mode, where the bus holds its kick through the amplifier's 200 kOhm, and 0.7 mV to 12.4 mV in test mode, where the bus recovers through 1 kOhm within the integration while the taps do not. Test and normal mode therefore differ by up to 13.5 mV (comparator 1 at ff_cold), and the model follows both.
+The CPU time is the sum of the bench's ngspice runs, four corners at once on 8 cores, against the plan's 120 s a corner (pending list). The model and the transistors agree to 0.6 mV, which is the transistor search's resolution (half of its 1.2 mV last step). The offsets between stiff sources are -0.1 mV at every comparator and corner, at the 0.1 mV resolution of their search, since the sense routing is balanced. The residues are -0.42 mV to 0.30 mV in normal mode and -0.25 mV to 0.31 mV in test mode, against -5.2 mV to 12.4 mV on the switched tail (records-2026-12-24-b182495).
 
 ![trip points](plots/trip_points.png)
 
@@ -116,12 +116,16 @@ The chance of a wrong code comes from the model with the offset sigmas of the mi
 
 | code centre | 5 kOhm | 17.5 kOhm | 32.5 kOhm | 47.5 kOhm | 62.5 kOhm | 77.5 kOhm | 92.5 kOhm | 120 kOhm |
 |---|---|---|---|---|---|---|---|---|
-| yield, tt | 0.999 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| yield, ss_cold | 0.985 | 0.999 | 1.000 | 0.999 | 1.000 | 0.998 | 0.999 | 1.000 |
-| chance of a wrong code, tt | 3.0e-3 | 2.2e-4 | 1.3e-4 | 1.1e-4 | 1.1e-4 | 1.1e-4 | 1.0e-4 | below 1e-20 |
-| chance of a wrong code, ss_cold | 1.0e-2 | 9.1e-4 | 6.6e-4 | 6.2e-4 | 5.9e-4 | 5.8e-4 | 5.5e-4 | below 1e-20 |
+| yield, tt | 0.992 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| yield, ss_hot | 0.991 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| yield, ss_cold | 0.979 | 1.000 | 1.000 | 0.999 | 1.000 | 0.998 | 0.999 | 1.000 |
+| yield, ff_cold | 0.994 | 0.999 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| chance of a wrong code, tt | 6.5e-3 | 1.3e-4 | 1.3e-4 | 1.3e-4 | 1.4e-4 | 1.4e-4 | 1.4e-4 | below 1e-20 |
+| chance of a wrong code, ss_hot | 6.2e-3 | 1.0e-4 | 1.0e-4 | 1.0e-4 | 1.0e-4 | 1.1e-4 | 1.1e-4 | below 1e-20 |
+| chance of a wrong code, ss_cold | 1.5e-2 | 6.6e-4 | 6.7e-4 | 6.7e-4 | 6.7e-4 | 6.8e-4 | 6.9e-4 | below 1e-19 |
+| chance of a wrong code, ff_cold | 4.8e-3 | 1.2e-4 | 1.2e-4 | 1.2e-4 | 1.2e-4 | 1.3e-4 | 1.3e-4 | below 1e-20 |
 
-Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, and ss_cold is the worst corner, where the amplifier's offset sigma is largest (17.1 mV).
+Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, and ss_cold is the worst corner, where the amplifier's offset sigma is largest (17.1 mV). Against records-2026-12-24-b182495 the chances rose with the comparator's sigma (3.3 mV then, 4.0 mV now): at tt from 3.0e-3 to 6.5e-3 at 5 kOhm and from 1.1e-4 to 1.3e-4 at 47.5 kOhm. The amplifier's offset sigma, 15 mV to 17 mV and common to all seven decisions, is still the largest term.
 
 ![wrong code](plots/wrong_code.png)
 
@@ -142,14 +146,14 @@ comp_offset stands the rest of the bank in as two merged groups of three, so its
 
 ![offset histograms](plots/offset_histograms.png)
 
-Decision time against overdrive at ss_hot (records/decision_overdrive.csv, the bank of seven drawn comparators with switched tails, comparator 4 at T4 with overdrive from the ideal tap, strobe pin to t4 at vdd_d/2). records/decision_overdrive.sp now measures overdrive from comparator 4's own trip point and starts as the channel starts, but it has not been run yet:
+Decision time against overdrive at ss_hot (records/decision_overdrive.csv, run records-2026-12-24-71c892d: the bank of seven drawn comparators, comparator 4 at T4; its trip point is bisected first to 0.1 mV, -0.15 mV from T4, and each overdrive is taken from it; each run starts with a throw-away strobe that comparator 4 decides the other way; strobe pin to t4 at vdd_d/2):
 
 | overdrive | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV | 50 mV | 100 mV |
 |---|---|---|---|---|---|---|---|
-| bus below tap, t4 rises | 11.05 ns | 10.80 ns | 10.27 ns | 9.84 ns | 9.38 ns | 8.75 ns | 8.18 ns |
-| bus above tap, t4 falls | decided high | 11.43 ns | 10.35 ns | 9.72 ns | 9.18 ns | 8.61 ns | 8.20 ns |
+| bus below trip point, t4 rises | 11.46 ns | 10.86 ns | 10.04 ns | 9.44 ns | 8.87 ns | 8.17 ns | 7.50 ns |
+| bus above trip point, t4 falls | 11.20 ns | 10.56 ns | 9.72 ns | 9.10 ns | 8.53 ns | 7.83 ns | 7.15 ns |
 
-At -1 mV the comparator decided against the overdrive, so its nominal offset in this bench is larger than 1 mV.
+Every overdrive from 1 mV up was decided the right way and timed. The time grows by about 0.6 ns for each halving of the overdrive, the latch's regeneration.
 
 ![decision time](plots/decision_overdrive.png)
 
