@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-4, the `.ci/run` of commit 7d37fe0 described in the README.
+The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-5, the `.ci/run` of commit 44ac5b2 described in the README.
 
 ## Codes
 
@@ -38,26 +38,26 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 
 | figure | specification | result | corner | view |
 |---|---|---|---|---|
-| code at each code centre, nominal devices | exact | exact at all 8 centres | every corner, and at vref 1.188 V and 1.212 V | comparator, ladder, shifters extracted |
+| code at each code centre, nominal devices, every hold latch starting opposite | exact | exact at all 8 centres | every corner, and at vref 1.188 V and 1.212 V | comparator, ladder, shifters extracted |
 | code in mismatch | within one code | exact in all 10 samples at all 8 centres | tt | comparator, ladder, shifters extracted |
 | code 3 at 47.5 kOhm with test_en falling 10 us before the strobe, atest at 0.3 V | exact | exact | every corner | comparator, ladder, shifters extracted |
-| latch offset sigma, untrimmed, T1 / T4 / T7 | 10 mV (6 mV stretch) | 3.33 / 3.39 / 3.42 mV | ff_cold, worst corner, 30 samples | extracted |
-| decision time at 5 mV overdrive, strobe pin to t | 20 ns | 10.35 ns | ss_hot | extracted |
-| model trip points against the transistors, both modes | 12 mV | 1.8 mV to 3.0 mV | every corner, 3.0 mV at ff_cold | model against comparator, ladder, shifters extracted |
-| model trip points against the code boundaries | 60 mV (project row) | 2.86 mV to 5.27 mV | every corner | model |
+| latch offset sigma, untrimmed, T1 / T4 / T7, from the channel's start state | 10 mV (6 mV stretch) | 4.07 / 4.09 / 4.11 mV | ff_cold, worst corner, 30 samples | extracted |
+| comparator offset between stiff sources, T1, T4 and T7 (project row) | 0.5 mV | 0.15 mV | ff_cold | extracted |
+| decision time, slowest of comparators 1, 4 and 7 at 5 mV either side of their own trip points, strobe pin to t | 20 ns | 10.07 ns | ss_hot | extracted |
+| model trip points against the transistors, both modes | 12 mV | 0.60 mV to 0.61 mV | every corner | model against comparator, ladder, shifters extracted |
+| model trip points against the code boundaries | 60 mV (project row) | 1.05 mV to 2.07 mV | every corner | model |
 | amplifier gain | 8 within 5 % | 7.996 to 8.013 | every corner | schematic |
 | amplifier settling to 30 mV | 10 us | 2.64 us | ss_hot, 100 kOhm | schematic |
 | amplifier CMRR at 1 kHz | 60 dB | 98.1 dB worst of 30 | tt | schematic |
 | follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic |
 | amplifier output offset sigma at 47.5 kOhm | 20 mV (budget) | 14.8 to 17.1 mV | ss_cold worst, 30 samples | schematic |
-| supply current from vdd, vdd_d and vref | 120 uA | 34.4 uA | tt, 3.3 V | comparator, ladder, shifters extracted |
-| encoder current on vdd_d, clk at 50 MHz | | 27.0 uA, estimate from the typical Liberty | 1.2 V, 25 C | routed encoder |
-| comparator integration gain | 4 | 4.53 to 5.85 | every corner, nominal | extracted |
+| supply current from vdd, vdd_d and vref, encoder clocked at 50 MHz | 120 uA | 101.0 uA | tt, 3.3 V | comparator, ladder, shifters extracted, encoder routed |
+| comparator integration gain at T1, T4 and T7 | 4 | 6.03 to 7.46 | every corner, nominal | extracted |
 | ladder tap error, vref through 500 Ohm | 7 mV | 2.23 mV | ff_cold | extracted |
 | mux on resistance, 0.2 V to 1.3 V | 5 kOhm | 2.35 kOhm | ss_hot | schematic |
-| level shifter delay | 5 ns | 3.00 ns (2.44 ns at slow, -20 C, 3.6 V, vdd_d 1.08 V) | ss_hot | extracted |
+| level shifter delay, strobe and strobe_b | 5 ns | 3.57 ns (2.79 ns at slow, -20 C, 3.6 V, vdd_d 1.08 V) | ss_hot | extracted |
 
-The supply row leaves out the encoder, which d_cosim runs without drawing current. enc_flow estimates its current from the kit's Liberty (section Encoder), and with it the channel draws about 61 uA.
+The supply row simulates the routed encoder on the kit's standard-cell SPICE with its wire capacitance, clocked for 50 cycles around capture, and adds the clocked cycles' own current over the idle encoder for the rest of the measurement (pending list). At tt the whole IP draws 87.0 uA with the clock stopped, and the clock adds 14.3 uA.
 
 ## Design notes
 
