@@ -140,3 +140,9 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 **comp_decision stopped at pbias.** On the unswitched tail, the ff_cold run of comp_decision in CI stopped on its timestep at pbias ("timestep too small") as comparator 4 decided on the throw-away strobe, so its trip search read no level and decision_hold failed at that corner (and so did the nand_sr_latch fault, which needs the row to pass without it). With trtol=1 alone the tt and ff_cold runs still stopped at pbias on a latch's decision. With reltol=1e-4 as well, as comp_offset has, the four corners ran through, at 400 s to 450 s of CPU each against 220 s to 260 s (scratch runs of CI's decks at commit 17b3a90).
 
 **A model fault that no longer moved the model.** The planted slip that took the test-mode residue with the wrong sign moved the model's trips by 18.6 mV on the switched-tail comparator, but the unswitched tail leaves residues of 0.4 mV at most, so the slip moved them by under 1 mV and model_trip_agreement (12 mV) passed with it in CI. At 12 mV the row sees only the ladder's ratios, vref and the amplifier's gain; the planted slip is now the gain's sign (amp_gain_sign), which gave 18.6 mV at tt, the transistor search's widest window, in a scratch run.
+
+**Decision record started in the answer at 100 mV.** The throw-away strobe put the tap under test 50 mV to the far side of the bus, so at an overdrive of 100 mV the bus still lay 50 mV on the measured side and the latch held the answer before the measured strobe. The record stopped with "t4 lost its start state". The tap now sits 50 mV beyond the overdrive.
+
+**Decision times lost to destroy all.** The rewritten decision record kept each delay in the transient plot, which the next `destroy all` removed, so every case failed with "RHS delay invalid". The delay is kept in the constant plot, as comp_decision keeps its measures.
+
+**Figures too small for their unit.** With the residues of the unswitched tail the model bench printed boundary_err_mv at 1.05 mV to 2.07 mV against a 60 mV limit, and signoff took the figure for one without its unit prefix at tt and ff_cold. The model bench lists its two mV figures as printed.
