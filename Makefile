@@ -56,15 +56,17 @@ encoder_pins: build/flow/figures.txt
 	$(ROUTED_SPICE) --pin-loads benches/encoder_pins.inc
 
 # drawn core, build/layout/*.gds
-DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds
+DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds \
+	build/layout/clare_mux.gds
 
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout
+	$(VENV_PYTHON) layout/clare_amp.py --out build/layout
 
 # PNG of each drawn cell for the datasheet, committed
 layout_plots: layout
 	@mkdir -p doc/plots
-	for cell in clare_comp clare_lvlup clare_ladder clare_core; do \
+	for cell in clare_comp clare_lvlup clare_ladder clare_core clare_mux; do \
 	  $(VENV_PYTHON) layout/plot_layout.py build/layout/$$cell.gds $$cell doc/plots/$$cell.png || exit 1; \
 	done
 

@@ -16,7 +16,4 @@ xmp_atest atest test_b bus vdd sg13_hv_pmos w=8u l=0.5u ng=1
 * 43.9 um square: 2.90 pF, and the switches and wire (39 fF) and seven comparator gates (about 50 fF) bring C_bus to 3.0 pF
 xcbus bus vss cap_cmim w=43.9u l=43.9u
 
-* wire estimate
-cw_bus bus vss 10f
-
 .ends clare_mux

@@ -138,17 +138,17 @@ DEVICES = {
 }
 
 
-def make_devices(folder):
+def make_devices(folder, table=DEVICES, stem="devices"):
     """Runs KLayout on layout/devices.py and returns the library's cells by name."""
-    spec = folder / "devices.json"
-    library = folder / "devices.gds"
-    spec.write_text(json.dumps(DEVICES, indent=1, sort_keys=True))
+    spec = folder / f"{stem}.json"
+    library = folder / f"{stem}.gds"
+    spec.write_text(json.dumps(table, indent=1, sort_keys=True))
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
     subprocess.run(["klayout", "-zz", "-r", str(HERE / "devices.py"), "-rd", f"spec={spec}", "-rd", f"out={library}"],
                    check=True, env=environment)
     cells = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
-    missing = sorted(set(DEVICES) - set(cells))
+    missing = sorted(set(table) - set(cells))
     if missing:
         raise SystemExit(f"clare_core: the device library lacks {', '.join(missing)}")
     return cells

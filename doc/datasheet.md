@@ -181,13 +181,14 @@ Inputs with two or more bubbles left after the vote (60 of the 128) are compared
 
 ## Layout
 
-The comparator, the ladder and the level shifter are drawn by layout/clare_core.py from the kit's PCells (made one at a time through KLayout into a device library), wired with explicit rectangles and via stacks. `make layout` writes build/layout/*.gds, and `make layout_plots` makes the pictures below. All three cells have no DRC error in the kit's deck and match their schematics in LVS (`signoff run signoff/clare_core.toml`). The project's own script, layout/rules.py, measures LU.b and the wide-line spaces on every drawn GDS in `make check`.
+The comparator, the ladder and the level shifter are drawn by layout/clare_core.py from the kit's PCells (made one at a time through KLayout into a device library), wired with explicit rectangles and via stacks. The test mux is drawn by layout/clare_amp.py with the same helpers. `make layout` writes build/layout/*.gds, and `make layout_plots` makes the pictures below. All four cells have no DRC error in the kit's deck and match their schematics in LVS (`signoff run signoff/clare_core.toml`). The project's own script, layout/rules.py, measures LU.b and the wide-line spaces on every drawn GDS in `make check`.
 
 | cell | size | area | matching |
 |---|---|---|---|
 | clare_comp | 36.0 x 34.2 um | 1231 um² | input pair as A-B, dummy, B-A (two two-finger halves a device), each sense node with two end drains; NMOS latch side by side with dummies; sense_p and sense_n as mirror images with trims (7.966 and 7.947 fF of extracted wiring, 0.10 mV between stiff sources at tt) |
 | clare_ladder | 201.9 x 41.8 um | 8439 um² | thirty rhigh units and two dummies in one row at one pitch and orientation, joined by Metal1 at alternate ends; tap capacitors in a line under the row, each under its tap |
 | clare_lvlup | 29.6 x 9.1 um | 269 um² | pull-downs and loads as mirror images, the buffer on up_b mirrored by the dummy on up (3.75 and 3.55 fF) |
+| clare_mux | 46.5 x 48.6 um | 2260 um² | the two transmission gates as mirror images about the axis, both PMOS in one well around its tie; C_bus over them, its top plate brought down on the axis (amp and atest 2.24 fF each to vss and 1.16 fF each to bus, bus 11.3 fF of wiring to vss) |
 | clare_core (floorplan) | 266.0 x 86.0 um | 22876 um² | seven comparators abutted at 36 um over the ladder, tap 4 straight under comparator 4, the other taps jogging on Metal3 |
 
 ![clare_comp](plots/clare_comp.png)
@@ -197,6 +198,8 @@ In the comparator the pair sits in the wide vdd well with the MOS capacitor halv
 ![clare_ladder](plots/clare_ladder.png)
 
 ![clare_lvlup](plots/clare_lvlup.png)
+
+![clare_mux](plots/clare_mux.png)
 
 ![clare_core](plots/clare_core.png)
 
