@@ -57,7 +57,7 @@ encoder_pins: build/flow/figures.txt
 
 # drawn core, build/layout/*.gds
 DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds \
-	build/layout/clare_mux.gds
+	build/layout/clare_mux.gds build/layout/clare_ia.gds
 
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout
@@ -66,7 +66,7 @@ layout: venv
 # PNG of each drawn cell for the datasheet, committed
 layout_plots: layout
 	@mkdir -p doc/plots
-	for cell in clare_comp clare_lvlup clare_ladder clare_core clare_mux; do \
+	for cell in clare_comp clare_lvlup clare_ladder clare_core clare_mux clare_ia; do \
 	  $(VENV_PYTHON) layout/plot_layout.py build/layout/$$cell.gds $$cell doc/plots/$$cell.png || exit 1; \
 	done
 

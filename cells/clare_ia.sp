@@ -84,20 +84,4 @@ xrg8 rg7  amp vss rppd w=1u l=97u
 xrd1 vss vss vss rppd w=1u l=97u
 xrd2 vss vss vss rppd w=1u l=97u
 
-* wire estimates
-cw_x_p x_p vss 5f
-cw_x_n x_n vss 5f
-cw_y_p y_p vss 3f
-cw_y_n y_n vss 3f
-cw_g_p g_p vss 3f
-cw_g_n g_n vss 3f
-cw_fin fin vss 5f
-cw_vcn vcn vss 10f
-cw_vcp vcp vss 5f
-cw_nb nb vss 3f
-cw_ns ns vss 3f
-cw_ibias ibias vss 5f
-cw_amp amp vss 5f
-cw_r1m r1m vss 2f
-
 .ends clare_ia_core

@@ -197,6 +197,12 @@ class Pen:
         self.box(METAL2, x - half_x, y - half_y, x + half_x, y + half_y)
         self.box(METAL3, x - half_x, y - half_y, x + half_x, y + half_y)
 
+    def via3(self, x, y, across=False):
+        half_x, half_y = (0.25, 0.145) if across else (0.145, 0.25)
+        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL3, x - half_x, y - half_y, x + half_x, y + half_y)
+        self.box(METAL4, x - half_x, y - half_y, x + half_x, y + half_y)
+
     def stack(self, x, y, across=False):
         self.via1(x, y)
         self.via2(x, y, across)

@@ -73,7 +73,7 @@ The CI run clare-ci-5 took 5013 s, with the drawn cells' configuration, clare_co
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and clare_channel.sp, which connects them |
-| layout/ | the gdstk script that draws the comparator, ladder, level shifter and floorplan, the kit-rule script, the coupling extraction and the plot script |
+| layout/ | the gdstk scripts that draw the comparator, ladder, level shifter and floorplan (clare_core.py) and the test mux and amplifier (clare_amp.py), the kit-rule script, the coupling extraction and the plot script |
 | records/ | configurations and scripts of the records outside CI, and the record files they generate |
 | benches/ | ngspice decks, one a bench, the channel's code check, and the model bench in benches/model |
 | model/ | the Python model of the channel's trip points and its chance of a wrong code |
