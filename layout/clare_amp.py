@@ -158,6 +158,7 @@ UNIT_GAP = 1.0
 GROUP_GAP = 2.0
 WELL_BREAK = 3.5
 RISER = 0.3
+TIE_REACH = 19.0
 CHANNEL_PITCH = 0.8
 RESISTOR_PITCH = 2.0
 RESISTOR_STUB = 1.0
@@ -337,6 +338,15 @@ class Row:
         self.x1, self.x2 = x0, units[-1].x2 + 0.62
         self.y1, self.y2 = y0, self.gate_tracks[-1].y + 0.5
 
+        # Units taller than the latch-up distance from the bottom tie get a second tie over
+        # the gate tracks (LU.a in the wells, LU.b outside).
+        top_tie = self.top - y0 - TIE > TIE_REACH
+        well_top = self.top + 1.0
+        if top_tie:
+            top_tie_y = self.y2 + 0.3
+            well_top = top_tie_y + TIE + 0.62
+            self.y2 = well_top + 0.6
+
         for unit in units:
             drain, gate, source, _ = unit.part.nets
             for index, strip in enumerate(unit.strips):
@@ -360,8 +370,11 @@ class Row:
             pen.vline(METAL1, left + RISER, y0 + TIE / 2, track.y, 0.29)
             pen.via1(left + RISER, track.y)
             track.xs.append(left + RISER)
+            if top_tie:
+                pen.tap(left, top_tie_y, right, top_tie_y + TIE, substrate=self.kind == "n")
+                pen.vline(METAL1, left + RISER, y0 + TIE / 2, top_tie_y + TIE / 2, 0.29)
             if self.kind == "p":
-                pen.box(NWELL, left - 0.62, y0 - 0.62, right + 0.62, self.top + 1.0)
+                pen.box(NWELL, left - 0.62, y0 - 0.62, right + 0.62, well_top)
         if self.kind == "n" and len(clusters) > 1:
             raise SystemExit("clare_amp: an NMOS row has one tie")
         pen.box(THICKGATEOX, x0 - 0.7, y0 - 0.7, self.x2 + 0.7, self.top + 1.0)
