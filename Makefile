@@ -148,6 +148,12 @@ kit_margin:
 	done
 	@$(PYTHON) records/row_table.py --allow-missed build/kit_margin/*.log
 
+# amplifier offset at tt with one device group's mismatch on at a time, both mismatch parameter sets
+.PHONY: ia_breakdown
+ia_breakdown: layout
+	$(PYTHON) records/ia_breakdown.py --kit installed -j $(RECORD_JOBS) --csv records/ia_breakdown.csv
+	$(PYTHON) records/ia_breakdown.py --kit kit_update -j $(RECORD_JOBS) --csv records/ia_breakdown_kit.csv
+
 # Trip points of comparators 1 and 7 through atest with the floorplan's coupling capacitors
 # in clare_channel.sp and with a copy that leaves them out; the shift must stay under 2 mV.
 coupling_shift: logic layout
