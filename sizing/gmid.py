@@ -11,8 +11,8 @@ from kit import ngspice, scratch
 WIDTH_UM = 10.0
 VDS = 1.0
 LENGTHS_UM = {
-    "sg13_hv_nmos": [0.45, 0.6, 1.0, 2.0, 4.0, 6.0, 10.0, 16.0],
-    "sg13_hv_pmos": [0.4, 0.5, 1.0, 2.0, 4.0, 6.0, 10.0, 16.0],
+    "sg13_hv_nmos": [0.45, 0.6, 1.0, 2.0, 4.0, 6.0, 10.0, 16.0, 20.0, 32.0],
+    "sg13_hv_pmos": [0.4, 0.5, 1.0, 2.0, 4.0, 6.0, 10.0, 12.0, 16.0],
 }
 COLUMNS = ["l_um", "vgs", "id_a", "gm_s", "gds_s", "vth", "cgg_f"]
 
