@@ -4,11 +4,30 @@ Each entry is a failure met while building CLARE, with its cause and the fix tha
 
 ## Amplifier
 
-**Copy ratio 0.5 % low.** The first shunts and copies had about 0.17 V on their drains under the vcn cascodes, at the edge of saturation, so the copies lost 0.5 % against their shunts. The shunts and copies became w = 64 um, l = 6 um under w = 64 um, l = 2 um cascodes, which leaves about 0.2 V, and the copy ratio is now within 0.1 % at every corner (ia_step).
+**Copy ratio 0.5 % low.** The first shunts and copies had about 0.17 V on their drains under the vcn cascodes, at the edge of saturation, so the copies lost 0.5 % against their shunts. The shunts and copies became w = 64 um, l = 6 um under w = 64 um, l = 2 um cascodes, which leaves about 0.2 V, and the copy ratio was then within 0.1 % at every corner (ia_step). The offset resize below moved it to 0.44 % at worst.
 
 **Output offset of 31 mV sigma.** The first sizes gave an IA output offset of 31 mV sigma over 30 draws at tt, against the 20 mV that the mismatch budget allows. Longer shunts and copies (l = 6 um), long simple sinks (w = 8 um, l = 16 um) and l = 6 um X sources took it to 12.7 mV. That figure came from a scratch bench and is not a row yet.
 
 **Gain falls below 0.4 V at the output.** At 0.32 V the small-signal gain drops to 7.70 (ss_hot) to 7.94, because the copies' cascodes run out of headroom. The lowest trip point is 0.40 V, where the gain still holds within 0.5 %, so no code depends on it. Going lower would cost copy ratio, so the output range is stated as 0.4 V to 2.2 V.
+
+**Output offset of 15 mV to 17 mV sigma, mostly from the shunts and copies.** With the sizes above, ia_offset gave 14.8 mV to 17.1 mV sigma over the corners and 22.4 mV at tt with the kit's newer mismatch parameters (make kit_margin). `make ia_breakdown` runs ia_offset at tt on copies of the cell that leave one device group's mismatch on and give every other device mm_ok=0. On the old sizes (run records-2026-12-24-14d522b) it gave these shares of the variance:
+
+| group | sigma, installed kit | share | sigma, newer parameters | share |
+|---|---|---|---|---|
+| shunts and copies, with their cascodes | 11.11 mV | 54 % | 14.28 mV | 41 % |
+| followers | 4.46 mV | 9 % | 7.68 mV | 12 % |
+| fold mirror | 4.37 mV | 8 % | 7.84 mV | 12 % |
+| sinks and their master | 3.90 mV | 7 % | 5.05 mV | 5 % |
+| X sources | 3.86 mV | 7 % | 6.78 mV | 9 % |
+| R1 and RG | 0.61 mV | 0.2 % | 0.61 mV | 0.1 % |
+| bias mirrors | 0.03 mV | 0 % | 0.03 mV | 0 % |
+| whole cell | 15.12 mV | | 22.40 mV | |
+
+The groups' variances add up to 84 % and 79 % of the whole cell's, which is within the scatter of 30 samples. The shunts and copies ran at gm/ID 13 to 15, where a few tenths of a millivolt of VT mismatch is already 0.5 % of their current, and RG turns 24 nA of copy error into 5 mV. The current sources have to be made longer rather than wider, because in strong inversion their current mismatch falls with L and hardly with W. The newer parameters almost double the PMOS VT coefficient, so the followers, X sources and fold mirror have to shrink too.
+
+**Shunts of l = 24 um slowed the settling.** The first resize made the shunts and copies w = 64 um, l = 24 um (gm/ID 7 to 9), the fold mirror w = 24 um, l = 12 um under a vcp diode of w = 1 um, l = 6 um, the sinks two units of w = 8 um, l = 32 um, the X sources seven units of the ibias master at w = 8 um, l = 12 um, and the followers w = 96 um, l = 3 um, with a w = 1 um vcn diode to lift the shunts' drains. Offset sigma fell to 6.58 mV to 7.29 mV (ss_cold) and 10.2 mV with the newer parameters, and gain, copy ratio (0.9964), phase margin (78.9 deg) and CMRR (80.7 dB) held, but settling at ss_hot grew from 2.64 us to 3.35 us. Putting one group back at a time at ss_hot showed that the shunts alone did it (2.67 us with the old ones), through their gate capacitance on Y. The shunt length trades offset (ss_cold, 30 samples) against settling (ss_hot): 7.29 mV and 3.35 us at w = 64 um, l = 24 um, 7.70 mV and 3.03 us at w = 48 um, l = 20 um, 8.25 mV and 2.93 us at w = 64 um, l = 16 um. They are now w = 48 um, l = 20 um. Followers of w = 120 um, l = 4 um then took the offset from 7.70 mV to 7.38 mV and the phase margin from 78.9 deg to 69.9 deg, and they were kept. These were scratch runs of signoff sim on the working copy before commit 44d6cfa.
+
+**Resized amplifier.** At commit 44d6cfa, with the large devices split into fingers (ng) for a common-centroid layout, ia_offset gives 5.54 mV to 6.17 mV sigma (ss_cold) over 30 samples and 5.24 mV to 5.91 mV over 100, and 8.71 mV at tt with the newer parameters (7.94 mV to 8.00 mV over 100 samples at tt and ff_cold). The mean offset is 2.0 mV to 3.5 mV, of which 1.7 mV is there with no mismatch at all. The fingers changed the draws that the devices get (the ss_cold samples correlate only 0.36 with those before), so the 30-sample sigma there moved from 7.38 mV to 6.17 mV with the same seeds. A 30-sample sigma is only good to about 13 %. Gain is 7.972 to 8.002, settling 3.00 us at ss_hot, copy ratio 0.9958 at worst, phase margin 70.2 deg at ss_cold and CMRR 78.9 dB (tt, worst of 30). At the crossings of records/crossings.toml the gain is 7.972 to 7.995, settling 2.80 us and the copy ratio 0.9956. At full scale the n-side shunt and its copy sit up to 0.03 V inside triode (ff_cold, 0.4 V input), and the copy cascode keeps 0.03 V above saturation at 0.4 V output (ss_hot), so the 0.4 V floor of the output now binds the shunts as well as the cascodes. The breakdown of the new sizes is in records/ia_breakdown.csv. The shunts and copies still lead with 34 % of the variance, then the followers (16 %), X sources (13 %) and sinks (12 %), and with the newer parameters the followers (20 %) come close to the shunts (24 %). In an operating point at tt the amplifier draws 28.8 uA from vdd, 0.6 uA more than before.
 
 ## Comparator and level shifter
 
