@@ -57,7 +57,7 @@ encoder_pins: build/flow/figures.txt
 
 # drawn core, build/layout/*.gds
 DRAWN := build/layout/clare_comp.gds build/layout/clare_lvlup.gds build/layout/clare_ladder.gds build/layout/clare_core.gds \
-	build/layout/clare_mux.gds build/layout/clare_ia.gds
+	build/layout/clare_mux.gds build/layout/clare_ia_core.gds build/layout/clare_ia.gds
 
 layout: venv
 	$(VENV_PYTHON) layout/clare_core.py --out build/layout

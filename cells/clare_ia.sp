@@ -1,14 +1,15 @@
 * clare_ia: current-mode instrumentation amplifier, amp = vref - 8 (vin_p - vin_n)
 
-* The follower loops are cut between each follower's drain Y and its shunt gate G in
-* clare_ia_core, so that ia_loop can break them with every load of the cell in place.
-* clare_ia joins Y and G and is the cell.
+* clare_ia_core is drawn with the follower loops cut between each follower's drain Y and
+* its shunt gate G, and with the sources of the shunts and copies on ports of their own
+* (sh_p co_p sh_n co_n). ia_loop breaks the loops there and ia_step reads the copy ratio
+* there, both on the extracted core. clare_ia joins Y to G and the four sources to vss.
 
 .subckt clare_ia vin_p vin_n vref amp ibias pbias vdd vss
-xcore vin_p vin_n vref amp ibias pbias vdd vss y_p y_p y_n y_n clare_ia_core
+xcore vin_p vin_n vref amp ibias pbias vdd vss y_p y_p y_n y_n vss vss vss vss clare_ia_core
 .ends clare_ia
 
-.subckt clare_ia_core vin_p vin_n vref amp ibias pbias vdd vss y_p g_p y_n g_n
+.subckt clare_ia_core vin_p vin_n vref amp ibias pbias vdd vss y_p g_p y_n g_n sh_p co_p sh_n co_n
 
 * bias from ibias
 * ibias master, gm/ID 5.7 at 1 uA and l 12 um, strong inversion for mirror matching (sizing table);
@@ -47,14 +48,14 @@ xmfp  y_p  vin_p x_p x_p sg13_hv_pmos w=120u l=4u ng=8
 xmkp  y_p  ns  vss vss sg13_hv_nmos w=8u l=32u m=2
 * shunt, gm/ID 8.2 at 5 uA, l 20 um because its VT sets most of the offset. At full scale
 * the n side reaches the edge of saturation, as its copy does. Cascode at gm/ID 20.
-xmhp  hp   g_p vss vss sg13_hv_nmos w=48u l=20u ng=4
+xmhp  hp   g_p sh_p vss sg13_hv_nmos w=48u l=20u ng=4
 xmhpc x_p  vcn hp  vss sg13_hv_nmos w=64u l=2u ng=4
 
 * follower n
 xmsn  x_n  ibias vdd vdd sg13_hv_pmos w=8u l=12u m=7
 xmfn  y_n  vin_n x_n x_n sg13_hv_pmos w=120u l=4u ng=8
 xmkn  y_n  ns  vss vss sg13_hv_nmos w=8u l=32u m=2
-xmhn  hn   g_n vss vss sg13_hv_nmos w=48u l=20u ng=4
+xmhn  hn   g_n sh_n vss sg13_hv_nmos w=48u l=20u ng=4
 xmhnc x_n  vcn hn  vss sg13_hv_nmos w=64u l=2u ng=4
 
 * R1 = 2 x 25 kOhm, rppd w 1 um and l 97 um a unit
@@ -63,10 +64,10 @@ xr1b r1m x_n vss rppd w=1u l=97u
 
 * copies
 * side n copy sinks from amp, same size and drain voltage as its shunt
-xmcn  cn   g_n vss vss sg13_hv_nmos w=48u l=20u ng=4
+xmcn  cn   g_n co_n vss sg13_hv_nmos w=48u l=20u ng=4
 xmcnc amp  vcn cn  vss sg13_hv_nmos w=64u l=2u ng=4
 * side p copy into the fold, same size and drain voltage as its shunt
-xmcp  cp   g_p vss vss sg13_hv_nmos w=48u l=20u ng=4
+xmcp  cp   g_p co_p vss sg13_hv_nmos w=48u l=20u ng=4
 xmcpc fin  vcn cp  vss sg13_hv_nmos w=64u l=2u ng=4
 * fold mirror, gm/ID 5.0 at 4 uA for matching, room that the output (never far above vref)
 * leaves it; cascodes at gm/ID 16

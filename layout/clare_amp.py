@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the test mux clare_mux and the amplifier clare_ia with the helpers of clare_core.py."""
+"""Draws the test mux clare_mux and the amplifier clare_ia_core and clare_ia with the helpers of clare_core.py."""
 
 import argparse
 import sys
@@ -163,6 +163,8 @@ CHANNEL_PITCH = 0.8
 RESISTOR_PITCH = 2.0
 RESISTOR_STUB = 1.0
 RESISTOR_RING = 0.8
+STRAP_START = 1.0
+STRAP_PITCH = 1.0
 
 
 @dataclass
@@ -186,7 +188,8 @@ def value(text):
 
 
 def read_amplifier(path):
-    """The devices of clare_ia_core, with clare_ia's nets in place of its ports."""
+    """The ports of clare_ia and clare_ia_core, the devices of clare_ia_core on its own nets,
+    and the net of clare_ia on each port of the core."""
     lines = []
     for line in Path(path).read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -211,7 +214,7 @@ def read_amplifier(path):
     top = subcircuits["clare_ia"]
     core = subcircuits["clare_ia_core"]
     instance = next(words for words in top["lines"] if words[-1] == "clare_ia_core")
-    rename = dict(zip(core["ports"], instance[1:-1]))
+    joins = dict(zip(core["ports"], instance[1:-1]))
 
     parts = {}
     for words in core["lines"]:
@@ -219,9 +222,8 @@ def read_amplifier(path):
             raise SystemExit(f"clare_amp: {words[0]} in clare_ia_core is not a kit device; a drawn cell has no ideal elements")
         nodes = [word for word in words[1:] if "=" not in word]
         values = dict(word.lower().split("=") for word in words[1:] if "=" in word)
-        parts[words[0].lower()] = Part(words[0].lower(), nodes[-1], tuple(rename.get(net, net) for net in nodes[:-1]),
-                                       values)
-    return top["ports"], parts
+        parts[words[0].lower()] = Part(words[0].lower(), nodes[-1], tuple(nodes[:-1]), values)
+    return top["ports"], core["ports"], joins, parts
 
 
 def unit_cells(parts):
@@ -512,8 +514,9 @@ def active_length(device):
     return max(b[1][1] - b[0][1] for b in boxes)
 
 
-def draw_ia(devices, ports, parts):
-    ia = gdstk.Cell("clare_ia")
+def draw_ia_core(devices, ports, joins, parts):
+    """clare_ia_core, its port labels and the straps that clare_ia draws over it."""
+    ia = gdstk.Cell("clare_ia_core")
     pen = Pen(ia, devices)
 
     drawn = [name for row in IA_ROWS for group in row for name in (group if isinstance(group, (list, tuple)) else [group])]
@@ -576,17 +579,50 @@ def draw_ia(devices, ports, parts):
     for x, net in ((bottom_x, bottom_net), (top_x, top_net)):
         for metal in (METAL3, METAL4):
             pen.box(metal, x - 0.3, tracks[net] - 0.3, x + 0.3, tracks[net] + 0.3)
-    label(ia, METAL2, top_net, top_x, tracks[top_net])
 
     for row in rows:
         row.draw_tracks(channel, exits if row is last else {})
     for net, (x, y4) in metal4.items():
         pen.hline(METAL4, y4, x, channel.x[net], 0.3)
         channel.join_metal4(net, y4)
+
+    # Ports that clare_ia joins (Y to G, the shunt and copy sources to vss) run up the
+    # channel to a strap level of their own above the rows, where clare_ia puts Metal4 across.
+    groups = {}
+    for net in ports:
+        groups.setdefault(joins[net], []).append(net)
+    straps = []
+    strap_y = max(row.y2 for row in rows) + STRAP_START
+    for joined in groups.values():
+        if len(joined) < 2:
+            continue
+        for net in joined:
+            channel.ys[net].append(strap_y)
+        straps.append((strap_y, [channel.x[net] for net in joined]))
+        strap_y += STRAP_PITCH
     channel.draw()
+
+    labels = {top_net: (METAL2, top_x, tracks[top_net])}
     for net in ports:
         if net != top_net:
-            label(ia, METAL3, net, channel.x[net], max(channel.ys[net]))
+            labels[net] = (METAL3, channel.x[net], max(channel.ys[net]))
+    for net, (metal, x, y) in labels.items():
+        label(ia, metal, net, x, y)
+    return ia, labels, straps
+
+
+def draw_ia(devices, core, labels, straps, ports, joins):
+    """clare_ia: the core and the straps that join its loop and source ports."""
+    ia = gdstk.Cell("clare_ia")
+    pen = Pen(ia, devices)
+    place(ia, core, 0, 0)
+    for y, xs in straps:
+        for x in xs:
+            pen.via3(x, y)
+        pen.hline(METAL4, y, min(xs) - 0.145, max(xs) + 0.145, 0.3)
+    for net in ports:
+        metal, x, y = labels[next(port for port in labels if joins[port] == net)]
+        label(ia, metal, net, x, y)
     return ia
 
 
@@ -596,11 +632,12 @@ def main():
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    ports, parts = read_amplifier(IA_NETLIST)
+    ports, core_ports, joins, parts = read_amplifier(IA_NETLIST)
     table = dict(DEVICES)
     table.update(unit_cells(parts))
     devices = make_devices(arguments.out, table, "amp_devices")
-    for top in (draw_mux(devices), draw_ia(devices, ports, parts)):
+    core, labels, straps = draw_ia_core(devices, core_ports, joins, parts)
+    for top in (draw_mux(devices), core, draw_ia(devices, core, labels, straps, ports, joins)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(arguments.out / f"{top.name}.gds"))
