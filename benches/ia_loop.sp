@@ -2,7 +2,9 @@ CLARE IA follower loop gain: each follower loop broken at its shunt gate, 0 and 
 * Middlebrook's double injection at the cut between G and Y: a 0 V source vpr from G to Y
 * carries the voltage injection and ipr into G the current injection, each in its own copy
 * of the surroundings. Tv = -v(Y)/v(G), Ti = i(vpr)/(1 - i(vpr)), T = (Tv Ti - 1)/(Tv + Ti + 2).
-* A plain clare_ia in the same surroundings checks the operating point (op_match_ppm).
+* The cut is in clare_ia_core, whose shunt and copy sources are returned to ground here as
+* clare_ia returns them to vss. A plain clare_ia in the same surroundings checks the
+* operating point (op_match_ppm): its shunt gates and output against the open cell's.
 .param vd=0
 
 * the surroundings of the amplifier
@@ -22,7 +24,7 @@ xladder vref tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 clare_ladder
 iib ibias 0 1u
 rib ibias 0 100meg
 xmux amp 0 bus 0 vdd vdd 0 clare_mux
-xo vin_p vin_n vref amp ibias pbias vdd 0 yp gp yn gn clare_ia_core
+xo vin_p vin_n vref amp ibias pbias vdd 0 yp gp yn gn 0 0 0 0 clare_ia_core
 vprp gp yp dc 0 ac {vacp}
 iprp 0 gp dc 0 ac {iacp}
 vprn gn yn dc 0 ac {vacn}
@@ -59,15 +61,17 @@ xref0 vdd ia_plain vd=0
 xref1 vdd ia_plain vd=0.1
 
 .control
-ac dec 20 100k 300meg
-* after the AC run the devices hold their operating point: compare the copy currents of the
-* open cell (breaks shorted at DC) with those of the plain cell, in ppm
-let m0 = abs(@n.xpv0.xo.xmcn.nsg13_hv_nmos[ids]/@n.xref0.xr.xcore.xmcn.nsg13_hv_nmos[ids] - 1) + abs(@n.xpv0.xo.xmcp.nsg13_hv_nmos[ids]/@n.xref0.xr.xcore.xmcp.nsg13_hv_nmos[ids] - 1)
+* operating point of the open cell (breaks shorted at DC) against the plain cell, in ppm:
+* both shunt gates and the output
+op
+let m0 = abs(v(xpv0.gp)/v(xref0.xr.y_p) - 1) + abs(v(xpv0.gn)/v(xref0.xr.y_n) - 1) + abs(v(xpv0.amp)/v(xref0.amp) - 1)
 let op_match_ppm = 1e6*m0
 echo "op_match_ppm = $&op_match_ppm"
-let m1 = abs(@n.xpv1.xo.xmcn.nsg13_hv_nmos[ids]/@n.xref1.xr.xcore.xmcn.nsg13_hv_nmos[ids] - 1) + abs(@n.xpv1.xo.xmcp.nsg13_hv_nmos[ids]/@n.xref1.xr.xcore.xmcp.nsg13_hv_nmos[ids] - 1)
+let m1 = abs(v(xpv1.gp)/v(xref1.xr.y_p) - 1) + abs(v(xpv1.gn)/v(xref1.xr.y_n) - 1) + abs(v(xpv1.amp)/v(xref1.amp) - 1)
 let op_match_ppm = 1e6*m1
 echo "op_match_ppm = $&op_match_ppm"
+
+ac dec 20 100k 300meg
 * side p, 0 mV
 let tv = -v(xpv0.yp)/v(xpv0.gp)
 let ia = i(v.xpi0.vprp)

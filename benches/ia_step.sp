@@ -27,8 +27,14 @@ rtis elec_p elec_n {rt}
 relec_n elec_n vin_n 1meg
 celec_n elec_n vin_n 100n
 
-* the amplifier, loaded by the test mux in normal mode and C_bus
-xdut vin_p vin_n vref amp ibias pbias vdd 0 clare_ia
+* The amplifier's core with Y joined to G as in clare_ia, and the shunt and copy sources
+* returned to ground through 0 V sources that read their currents. Loaded by the test mux
+* in normal mode and C_bus.
+xdut vin_p vin_n vref amp ibias pbias vdd 0 y_p y_p y_n y_n shp cop shn con clare_ia_core
+vshp shp 0 0
+vcop cop 0 0
+vshn shn 0 0
+vcon con 0 0
 xmux amp 0 bus 0 vdd vdd 0 clare_mux
 
 .option method=gear reltol=1e-4
@@ -38,7 +44,7 @@ xmux amp 0 bus 0 vdd vdd 0 clare_mux
 * ---- Rt = 10 kOhm and 100 kOhm at 0.9 V common mode: gain and settling ----
 alterparam rt=10k
 reset
-save v(amp) v(vin_p) v(vin_n) @n.xdut.xcore.xmhp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmhn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]
+save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon)
 tran 20n 21u 0 20n
 let vdiff = v(vin_p) - v(vin_n)
 meas tran amp_before find v(amp) at=0.99u
@@ -57,7 +63,7 @@ echo "at 10 kOhm, amp 10 us into the pulse: $&amp_10k V"
 
 alterparam rt=100k
 reset
-save v(amp) v(vin_p) v(vin_n) @n.xdut.xcore.xmhp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmhn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]
+save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon)
 tran 20n 21u 0 20n
 let vdiff = v(vin_p) - v(vin_n)
 meas tran amp_before find v(amp) at=0.99u
@@ -72,8 +78,8 @@ let settle_us = (vecmax(time*over) - 1u)/1u
 echo "settle_us = $&settle_us"
 let amp_100k = amp_read
 echo "at 100 kOhm, amp 10 us into the pulse: $&amp_100k V"
-let ratio_p = @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhp.nsg13_hv_nmos[ids]
-let ratio_n = @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhn.nsg13_hv_nmos[ids]
+let ratio_p = i(vcop)/i(vshp)
+let ratio_n = i(vcon)/i(vshn)
 meas tran ratio_p_09 find ratio_p at=11u
 meas tran ratio_n_09 find ratio_n at=11u
 echo "at 0.9 V common mode, copy/shunt p: $&ratio_p_09, n: $&ratio_n_09"
@@ -81,19 +87,19 @@ echo "at 0.9 V common mode, copy/shunt p: $&ratio_p_09, n: $&ratio_n_09"
 * ---- design review R2: copy ratio at 0.5 V and 1.4 V input common mode, Rt = 100 kOhm ----
 alterparam vcm=0.5
 reset
-save v(amp) v(vin_p) v(vin_n) @n.xdut.xcore.xmhp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmhn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]
+save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon)
 tran 20n 11u 0 20n
-let ratio_p = @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhp.nsg13_hv_nmos[ids]
-let ratio_n = @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhn.nsg13_hv_nmos[ids]
+let ratio_p = i(vcop)/i(vshp)
+let ratio_n = i(vcon)/i(vshn)
 meas tran copy_ratio find ratio_p at=11u
 meas tran copy_ratio find ratio_n at=11u
 
 alterparam vcm=1.4
 reset
-save v(amp) v(vin_p) v(vin_n) @n.xdut.xcore.xmhp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmhn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]
+save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon)
 tran 20n 11u 0 20n
-let ratio_p = @n.xdut.xcore.xmcp.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhp.nsg13_hv_nmos[ids]
-let ratio_n = @n.xdut.xcore.xmcn.nsg13_hv_nmos[ids]/@n.xdut.xcore.xmhn.nsg13_hv_nmos[ids]
+let ratio_p = i(vcop)/i(vshp)
+let ratio_n = i(vcon)/i(vshn)
 meas tran copy_ratio find ratio_p at=11u
 meas tran copy_ratio find ratio_n at=11u
 .endc
