@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-The comparator, the ladder and the level shifter are drawn (layout/clare_core.py) and every row simulates their extracted netlists. The amplifier and the test mux stay schematic with estimated wire loads, so signoff labels the whole-channel rows "met on the schematic" although the comparators, ladder and shifters in them are extracted. Unless a figure names another run, it comes from run clare-ci-5, the `.ci/run` of commit 44ac5b2 described in the README.
+Every analog block is drawn (layout/clare_core.py and layout/clare_amp.py), and every row simulates their extracted netlists. Unless a figure names another run, it comes from run clare-ci-5, the `.ci/run` of commit 44ac5b2 described in the README, in which the amplifier and the test mux were still schematics with estimated wire loads.
 
 ## Codes
 
@@ -181,7 +181,7 @@ Inputs with two or more bubbles left after the vote (60 of the 128) are compared
 
 ## Layout
 
-The comparator, the ladder and the level shifter are drawn by layout/clare_core.py from the kit's PCells (made one at a time through KLayout into a device library), wired with explicit rectangles and via stacks. The test mux and the amplifier are drawn by layout/clare_amp.py with the same helpers. The amplifier takes every size from cells/clare_ia.sp and splits each transistor into equal units by a table at the top of the script, so a resized netlist is drawn again by `make layout`. `make layout` writes build/layout/*.gds, and `make layout_plots` makes the pictures below. All five cells have no DRC error in the kit's deck and match their schematics in LVS (`signoff run signoff/clare_core.toml`). The project's own script, layout/rules.py, measures LU.b and the wide-line spaces on every drawn GDS in `make check`.
+The comparator, the ladder and the level shifter are drawn by layout/clare_core.py from the kit's PCells (made one at a time through KLayout into a device library), wired with explicit rectangles and via stacks. The test mux and the amplifier are drawn by layout/clare_amp.py with the same helpers. The amplifier takes every size from cells/clare_ia.sp and splits each transistor into equal units by a table at the top of the script, so a resized netlist is drawn again by `make layout`. It is drawn as clare_ia_core, with each follower loop open between Y and G and the sources of the shunts and copies on ports of their own (sh_p, co_p, sh_n, co_n), so that ia_loop can break the loops and ia_step can read the copy currents on the extraction. clare_ia places the core and joins Y to G and the four sources to vss with three Metal4 straps above the channel. `make layout` writes build/layout/*.gds, and `make layout_plots` makes the pictures below. All six cells have no DRC error in the kit's deck and match their schematics in LVS (`signoff run signoff/clare_core.toml`). The project's own script, layout/rules.py, measures LU.b and the wide-line spaces on every drawn GDS in `make check`.
 
 | cell | size | area | matching |
 |---|---|---|---|
@@ -189,8 +189,11 @@ The comparator, the ladder and the level shifter are drawn by layout/clare_core.
 | clare_ladder | 201.9 x 41.8 um | 8439 um² | thirty rhigh units and two dummies in one row at one pitch and orientation, joined by Metal1 at alternate ends; tap capacitors in a line under the row, each under its tap |
 | clare_lvlup | 29.6 x 9.1 um | 269 um² | pull-downs and loads as mirror images, the buffer on up_b mirrored by the dummy on up (3.75 and 3.55 fF) |
 | clare_mux | 46.5 x 48.6 um | 2260 um² | the two transmission gates as mirror images about the axis, both PMOS in one well around its tie; C_bus over them, its top plate brought down on the axis (amp and atest 2.24 fF each to vss and 1.16 fF each to bus, bus 11.3 fF of wiring to vss) |
-| clare_ia | 111.2 x 196.0 um | 21786 um² | R1 and RG as ten rppd units in one row with R1 in the middle and a dummy at each end, inside a substrate ring; each shunt and its copy, their cascodes, the X sources, the followers and the fold mirror and its cascodes as ABBA rows of equal units, each follower unit in a well on its own source; the PMOS bias mirror and the pbias diode in one row, the diode at its right end, with the pbias capacitor and the pbias port on the right; a Metal3 channel between the resistors and the rows joins the rows (y_p 116.45 and y_n 114.09 fF, x_p 71.37 and x_n 65.08 fF, hp 40.76 and hn 41.71 fF of extracted wiring) |
+| clare_ia_core | 228.0 x 225.0 um | 51293 um² | R1 and RG as ten rppd units in one row with R1 in the middle and a dummy at each end, inside a substrate ring; each shunt and its copy, their cascodes, the X sources, the followers and the fold mirror and its cascodes as ABBA rows of equal units, each follower unit in a well on its own source, the shunt and copy sources on Metal2 tracks of their own; the PMOS bias mirror and the pbias diode in one row, the diode at its right end, with the pbias capacitor and the pbias port on the right; a Metal3 channel between the resistors and the rows joins the rows |
+| clare_ia | 228.0 x 225.0 um | 51293 um² | clare_ia_core with its straps (y_p 285.11 and y_n 292.03 fF, x_p 128.76 and x_n 119.51 fF, hp 62.24 and hn 63.58 fF of extracted wiring) |
 | clare_core (floorplan) | 266.0 x 86.0 um | 22876 um² | seven comparators abutted at 36 um over the ladder, tap 4 straight under comparator 4, the other taps jogging on Metal3 |
+
+The sizes and wiring of clare_ia_core and clare_ia are those of the resized amplifier at commit 087c306 (`signoff run signoff/clare_core.toml --only drc,lvs` and `signoff extract signoff/clare.toml clare_ia`).
 
 ![clare_comp](plots/clare_comp.png)
 
@@ -297,8 +300,7 @@ With the newer parameters the comparator still meets its row and the stretch tar
 
 ## Limitations
 
-- The amplifier is drawn and passes DRC and LVS, but the whole-channel rows still simulate its schematic, which has lost its estimated wire loads. ia_loop breaks the follower loops inside clare_ia_core, and the flat extraction of clare_ia has no such cut.
-- Magic counts the gate area of every transistor as poly over substrate (87.4 aF/um² in the kit's extraction rules), so the extracted wiring on a gate net includes about 0.09 fF per um² of gate and more on its edges. In clare_ia that is about 80 fF of the 116 fF on y_p, which carries 768 um² of shunt and copy gates.
+- Magic counts the gate area of every transistor as poly over substrate (87.4 aF/um² in the kit's extraction rules), so the extracted wiring on a gate net includes about 0.09 fF per um² of gate and more on its edges. In clare_ia that is about 168 fF of the 285 fF on y_p, which carries 1920 um² of shunt and copy gates.
 - The comparators' tails run all the time, so the bank draws 51 uA between strobes. A switched tail left the pair's common node without a defined level (doc/failures.md).
 - strobe_b drives nothing inside clare_comp. The level shifter still makes it, and the bank's strobe_b trunk stays drawn.
 - The supply bench clocks the encoder for 50 cycles around capture and adds the clocked current for the rest of the measurement, because a clock over all 40 us would take hours of CPU. This is on the pending list.
