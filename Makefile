@@ -150,6 +150,32 @@ kit_margin:
 	done
 	@$(PYTHON) records/row_table.py --allow-missed build/kit_margin/*.log
 
+# the amplifier's rows on its schematic and on its extraction at every corner, same commit and benches
+AMP_VIEW_BENCHES := ia_step ia_loop
+AMP_VIEW_MISMATCH := ia_cmrr.tt ia_offset.ss_cold
+.PHONY: amp_views
+amp_views: layout
+	@rm -rf build/amp_views && mkdir -p build/amp_views/schematic build/amp_views/extracted
+	@for view in schematic extracted; do \
+	  flag=$$( [ $$view = schematic ] && echo --schematic ); \
+	  for corner in $(RECORD_CORNERS); do \
+	    for bench in $(AMP_VIEW_BENCHES); do \
+	      $(SIGNOFF) sim signoff/clare.toml $$bench --corner $$corner $$flag -j $(RECORD_JOBS) \
+	        --out build/amp_views/$$view/$$bench/$$corner > build/amp_views/$$view/$$bench.$$corner.log 2>&1; \
+	    done; \
+	  done; \
+	  for run in $(AMP_VIEW_MISMATCH); do \
+	    bench=$${run%.*}; corner=$${run#*.}; \
+	    $(SIGNOFF) sim signoff/clare.toml $$bench --corner $$corner $$flag -j $(RECORD_JOBS) \
+	      --out build/amp_views/$$view/$$bench/$$corner > build/amp_views/$$view/$$bench.$$corner.log 2>&1; \
+	  done; \
+	done
+	@status=0; for view in schematic extracted; do \
+	  echo "== $$view"; \
+	  $(PYTHON) records/row_table.py build/amp_views/$$view/*.log || status=1; \
+	  grep -h '^ia_step' build/amp_views/$$view/ia_step.*.log | grep -o '^ia_step [a-z_]*\|amp_idd_ua=[-0-9.e]*' | paste - - || status=1; \
+	done; exit $$status
+
 # amplifier offset at tt with one device group's mismatch on at a time, both mismatch parameter sets
 .PHONY: ia_breakdown
 ia_breakdown: layout

@@ -44,8 +44,12 @@ xmux amp 0 bus 0 vdd vdd 0 clare_mux
 * ---- Rt = 10 kOhm and 100 kOhm at 0.9 V common mode: gain and settling ----
 alterparam rt=10k
 reset
-save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon)
+save v(amp) v(vin_p) v(vin_n) i(vshp) i(vcop) i(vshn) i(vcon) i(vdd)
 tran 20n 21u 0 20n
+* the amplifier's own current from vdd before the pulse (the mux gates draw only leakage)
+meas tran idd_before find i(vdd) at=0.99u
+let amp_idd_ua = -idd_before/1u
+echo "amp_idd_ua = $&amp_idd_ua"
 let vdiff = v(vin_p) - v(vin_n)
 meas tran amp_before find v(amp) at=0.99u
 meas tran amp_read find v(amp) at=11u
