@@ -24,7 +24,7 @@ xcomp5 tap5 bus strobe_hv strobe_hv_b pbias d5 vdd vdd_d vss clare_comp
 xcomp6 tap6 bus strobe_hv strobe_hv_b pbias d6 vdd vdd_d vss clare_comp
 xcomp7 tap7 bus strobe_hv strobe_hv_b pbias d7 vdd vdd_d vss clare_comp
 
-* amplifier output wire, estimated; the amplifier is not drawn
+* amplifier output wire to the mux, estimated; the floorplan does not place the amplifier or the mux yet
 cw_amp amp vss 20f
 
 * floorplan wiring of clare_core

@@ -59,6 +59,7 @@ The planted faults are all caught: strobe and strobe_b swapped at the bank (func
     make stress          # records outside CI: largest gate and drain voltages of every HV device at 3.6 V
     make kit_margin      # records outside CI: offsets with the kit's newer mismatch parameters
     make ia_breakdown    # records outside CI: amplifier offset with one device group's mismatch on at a time
+    make amp_views       # records outside CI: the amplifier's benches on its schematic and on its extraction
     make coupling        # records outside CI: the floorplan extracted with coupling
     make coupling_shift  # records outside CI: trip points of comparators 1 and 7 with and without it
     make records         # records outside CI: offset sigmas at every corner, decision time against overdrive, the model bench at every corner and the model's code, chance of a wrong code and yield

@@ -61,7 +61,7 @@ The supply row simulates the routed encoder on the kit's standard-cell SPICE wit
 
 ## Design notes
 
-**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V (a sizing run outside CI), which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2.8 um, l = 2 um), to the comparator tails.
+**Amplifier.** Each input buffer is a flipped voltage follower whose PMOS carries a fixed 2 uA, so its source X follows the input by a fixed VSG and R1 sees the whole input difference. The NMOS shunt at X absorbs IQ ± IR1 (IQ = 5 uA) under its own cascode on the copies' bias line, so shunt and copies work at the same drain voltage and the copy ratio stays within 0.11 % of unity from 0.5 V to 1.4 V input common mode. The output is linear from 0.4 V up. Below 0.4 V the copies' cascodes run out of headroom and the gain falls to about 7.7 at 0.32 V (a sizing run outside CI), which only touches code 7. All bias comes from ibias through mirrors, so there is no start-up circuit. The sizes, the offset breakdown and the schematic against the extraction are in the section Amplifier. The amplifier also gives pbias, the gate of a 1 uA PMOS diode (w = 2.8 um, l = 2 um), to the comparator tails.
 
 **Ladder.** Thirty 10 kOhm rhigh units draw 4 uA from vref. The taps carry 0.43 pF each, a seventh of the bus capacitance, so that one comparator's kickback on its tap matches the kickback of seven on the bus. vref loading through its 500 Ohm moves the taps by up to 2.2 mV.
 
@@ -70,6 +70,39 @@ The supply row simulates the routed encoder on the kit's standard-cell SPICE wit
 **Test mux.** Two transmission gates select amp or atest, and C_bus (2.9 pF of MIM) sits on the comparator side, so the bus sees the same capacitance in both modes.
 
 **Device ratings.** The kit rates sg13_hv gates at 3.3 V at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The specification requires vdd up to 3.6 V, so the rail-to-rail devices exceed that rating, and they use the rated lengths. The section on device stress lists each of them.
+
+## Amplifier
+
+**Sizes.** The shunts and their copies set most of the output offset through their threshold, so they are long: w = 48 um, l = 20 um in four fingers (gm/ID 8.2 at 5 uA), under w = 64 um, l = 2 um cascodes. The followers are w = 120 um, l = 4 um in eight fingers (gm/ID 17.7 at 2 uA), the X sources seven w = 8 um, l = 12 um units of the ibias master, the 2 uA sinks two w = 8 um, l = 32 um units of their master, and the fold mirror w = 24 um, l = 12 um under w = 40 um, l = 1 um cascodes. R1 is two and RG eight rppd units of 25 kOhm (w = 1 um, l = 97 um). The current sources are made longer rather than wider, because in strong inversion their current mismatch falls with L and hardly with W. The shunts' length trades offset against settling, since their gates load Y (doc/failures.md, Amplifier).
+
+**Offset breakdown.** `make ia_breakdown` runs ia_offset at tt with 30 fixed-seed samples on copies of the schematic cell that leave one device group's mismatch on and give every other device mm_ok=0, once with the installed kit and once with the newer mismatch parameters of the section Margin against a kit update. The sizes before are those of run records-2026-12-24-14d522b (the record committed in 0ef18cd), the sizes after those of run records-2026-12-24-44d6cfa (records/ia_breakdown.csv and records/ia_breakdown_kit.csv). The share is the group's variance over the whole cell's, and the shares add up to 73 % to 85 % of it, within the scatter of 30 samples.
+
+| device group | before, installed kit | after, installed kit | before, newer parameters | after, newer parameters |
+|---|---|---|---|---|
+| shunts and copies, with their cascodes | 11.11 mV (54 %) | 3.29 mV (34 %) | 14.28 mV (41 %) | 4.25 mV (24 %) |
+| followers | 4.46 mV (9 %) | 2.23 mV (16 %) | 7.68 mV (12 %) | 3.90 mV (20 %) |
+| X sources | 3.86 mV (7 %) | 1.99 mV (13 %) | 6.78 mV (9 %) | 3.42 mV (15 %) |
+| sinks and their master | 3.90 mV (7 %) | 1.97 mV (12 %) | 5.05 mV (5 %) | 2.53 mV (8 %) |
+| fold mirror and its cascodes | 4.37 mV (8 %) | 1.09 mV (4 %) | 7.84 mV (12 %) | 1.92 mV (5 %) |
+| R1 and RG | 0.61 mV (0.2 %) | 0.61 mV (1 %) | 0.61 mV (0.1 %) | 0.61 mV (0.5 %) |
+| bias mirrors | 0.03 mV (0 %) | 0.10 mV (0 %) | 0.03 mV (0 %) | 0.12 mV (0 %) |
+| whole cell | 15.12 mV | 5.60 mV | 22.40 mV | 8.71 mV |
+
+**Schematic against extracted.** `make amp_views` runs the amplifier's benches at every corner on the schematic (`signoff sim --schematic`) and on the extraction, at the same commit. At commit 338f241 (run amp-views-2026-12-24-338f241), each figure at its worst corner:
+
+| figure | limit | schematic | extracted | corner |
+|---|---|---|---|---|
+| gain, lowest of 10 kOhm and 100 kOhm | 7.6 to 8.4 | 7.972 | 7.973 | ss_cold |
+| settling to 30 mV at 100 kOhm | 10 us | 2.98 us | 3.07 us | ss_hot |
+| copy ratio, furthest from 1, 0.5 V and 1.4 V common mode | 0.99 to 1.01 | 0.9958 | 0.9958 | ff_cold |
+| CMRR at 1 kHz, worst of 30 samples | 60 dB | 78.9 dB | 78.8 dB | tt |
+| follower loop phase margin | 45 deg | 70.2 deg | 70.8 deg | ss_cold |
+| output offset sigma at 47.5 kOhm, 30 samples | 12 mV (project row) | 6.17 mV | 5.37 mV | ss_cold |
+| current from vdd before the pulse | | 30.86 uA | 30.64 uA | ff_cold, the highest |
+
+The extraction splits every device into its drawn units, and each unit draws its own mismatch, so the same seeds give other samples on the extraction than on the schematic. A sigma over 30 samples is only good to about 13 %, so the two offset figures agree. The extracted wiring adds 285 fF and 292 fF to y_p and y_n, most of it the gate area that Magic counts as poly over substrate (section Limitations), and the settling at ss_hot grows by 0.09 us.
+
+**Cells.** clare_ia_core and clare_ia are 228.0 x 225.0 um (51293 um²), clare_mux 46.5 x 48.6 um (2260 um²), both in the section Layout with their matching and plots. `signoff run signoff/clare_core.toml` judges each cell alone on its extraction: the amplifier core's gain at every corner (ia_gain, ia_step with the extracted ladder and mux around it) and the mux's on resistance at every corner (mux_on_resistance, mux_ron).
 
 ## Model
 
@@ -213,13 +246,13 @@ The floorplan was extracted once with coupling (`make coupling`, Magic with the 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml, extracted comparator, ladder and shifter). The amplifier, ladder and mux rows come from commit b182495. The comparator and shifter rows were run again on the unswitched tail and the balanced layout at commit 22f1f8b, with comp_decision timing comparators 1, 4 and 7 at 5 mV either side of their own trip points and comp_offset without the pbias capacitor that it has since. Every row holds.
+`make crossings` runs each block's shortest bench once at the crossings that the ranges allow and that no corner reaches (records/crossings.toml). The amplifier and mux rows come from commit b503ad9, on their extracted layouts (`make crossings CROSSING_BENCHES="ia_step mux_ron"`), and the ladder row from commit b182495. The comparator and shifter rows were run again on the unswitched tail and the balanced layout at commit 22f1f8b, with comp_decision timing comparators 1, 4 and 7 at 5 mV either side of their own trip points and comp_offset without the pbias capacitor that it has since. Every row holds.
 
 | bench | slow, -20 C, 3.6 V, vdd_d 1.08 V | fast, 85 C, 2.7 V, vdd_d 1.32 V | ss with res, cap bcs (85 C / -20 C) | ff with res, cap wcs, -20 C |
 |---|---|---|---|---|
-| ia_step gain | 8.006 | 8.003 | 8.004 / 8.007 | 8.009 |
-| ia_step settling | 2.56 us | 1.84 us | 1.84 / 1.78 us | 2.56 us |
-| ia_step copy ratio | 0.99903 | 0.99907 | 0.99909 / 0.99891 | 0.99901 |
+| ia_step gain, lowest | 7.975 | 7.978 | 7.976 / 7.973 | 7.978 |
+| ia_step settling | 2.87 us | 2.41 us | 2.43 / 2.17 us | 2.85 us |
+| ia_step copy ratio, furthest from 1 | 0.99646 | 0.99642 | 0.99630 / 0.99570 | 0.99654 |
 | ladder_taps tap error | 1.34 mV | 2.84 mV | 2.84 / 2.23 mV | 1.34 mV |
 | comp_decision decision time | 9.81 ns | 8.69 ns | 10.19 / 9.14 ns | 8.47 ns |
 | comp_decision decisions lost | 0 | 0 | 0 / 0 | 0 |
@@ -231,7 +264,7 @@ The integration gain is lowest at the fast, hot, low-supply crossing, where gm/I
 
 ## Device stress
 
-`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit b182495). On the extracted netlists 207 of 416 device fingers exceed 3.3 V, up to 4.00 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached. This record was made on the comparator with a switched tail (xswitch in the table) and has not been run again on the present one.
+`make stress` records the largest |VGS|, |VGD| and |VDS| of every HV device over a whole channel measurement (47.5 kOhm, operating point, pulse, strobe and capture) at vdd = 3.6 V, at ff_cold and at slow process, -20 C (commit b182495). On the extracted netlists 207 of 416 device fingers exceed 3.3 V, up to 4.00 V. The table below is the schematic run, whose names follow the cells; 188 of its 271 devices exceed 3.3 V, each of the seven comparators alike (xcomp1..7, worst of the seven). No amplifier, ladder or mux device exceeds it. Values above 3.6 V are overshoots at the strobe edges, where internal nodes are pushed past the rails. The kit's BVDSS, above 5.3 V, is never approached. This record was made on the comparator with a switched tail (xswitch in the table) and on the amplifier's sizes before commit 44d6cfa, and it has not been run again on the present comparator or on the resized and drawn amplifier.
 
 | device | type | largest | corner |
 |---|---|---|---|
@@ -308,4 +341,4 @@ With the newer parameters the comparator still meets its row and the stretch tar
 - comp_offset places the other six comparators on the bus as two merged groups of three with scaled widths, to stay inside its CPU budget. On one seed that stand-in agreed with six real comparators within 0.4 mV.
 - ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise of its input pair.
 - The whole-channel benches fail a run where a decision did not change at the strobe, so a comparator that decides against its expected side under mismatch fails codes_mismatch even where the code would be within one.
-- The floorplan (clare_core) is drawn but has no sign-off configuration of its own yet. It gets one as the channel's macro once the amplifier and the test mux are drawn.
+- The floorplan (clare_core) places the seven comparators over the ladder, but not the amplifier, the test mux or the level shifters, and it has no sign-off configuration of its own. The wires between those blocks stay estimates in clare_channel.sp.
