@@ -165,8 +165,8 @@ def main(arguments):
     if missing:
         raise ValueError(f"no model run at {', '.join(missing)}")
     source = ["From signoff sim signoff/clare.toml model --corner CORNER: the block simulations' nominal",
-              "parameters and the trip points of the model and of the transistors. Comparators, ladder",
-              "and level shifters from their extracted layouts, amplifier and mux from their schematics."]
+              "parameters and the trip points of the model and of the transistors. Every analog block",
+              "(amplifier, test mux, comparators, ladder and level shifters) from its extracted layout."]
     record_file.write_table(records / "model_blocks.csv", record_file.header(run, command, source),
                             BLOCK_COLUMNS, [block_row(c, runs[c][0]) for c in CORNERS])
     record_file.write_table(records / "model_trips.csv", record_file.header(run, command, source),

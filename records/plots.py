@@ -151,8 +151,8 @@ def amp_tissue(records):
     axis.legend(fontsize=7, frameon=False, loc="upper right")
     axis.set_title("Amplifier output against tissue resistance with the taps, tt", fontsize=10)
     runs = run if amp_run == run else f"{run} and {amp_run}"
-    bottom = footnote(figure, runs, "Comparators, ladder and level shifters from their extracted layouts, "
-                      "amplifier and mux from their schematics. The line is the model.")
+    bottom = footnote(figure, runs, "Every analog block from its extracted layout. "
+                      "The line is the model.")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return figure
 

@@ -128,7 +128,7 @@ def notes(samples_wanted):
         f"{samples_wanted} fixed-seed mismatch samples at each corner, from",
         f"signoff sim signoff/clare.toml comp_offset ia_offset --corner CORNER --samples {samples_wanted}.",
         "The comparator under test is simulated from its extracted layout, the rest of its bank as two",
-        "merged groups in the deck, and the amplifier from its schematic.",
+        "merged groups in the deck, and the amplifier from its extracted layout.",
         "Sigma is the sample standard deviation (n - 1). Offsets are in mV.",
     ]
 

@@ -113,7 +113,7 @@ model/clare_model.py models the channel's trip points from the nominal parameter
     amp     = v(vref) + V_offset - G * vin
     L_k     = T_k + V_os,k + r_k(Z)
 
-Comparator k trips when the bus falls below L_k. V_os,k is its offset between stiff sources, and r_k(Z) is the kickback residue that its tap network and the bus source Z leave at the decision. Z is the amplifier's output resistance (179 kOhm to 222 kOhm) in normal mode, and the tester's 1 kOhm with the test gate in test mode. In test mode the trip point is L_k on atest. In normal mode vin_k solves amp(vin) = L_k(vin), and the tissue trip point is (vin_k - 0.2 mV) / 1 uA, where 0.2 mV is the charge that the two 100 nF double layers take in 10 us.
+Comparator k trips when the bus falls below L_k. V_os,k is its offset between stiff sources, and r_k(Z) is the kickback residue that its tap network and the bus source Z leave at the decision. Z is the amplifier's output resistance (178 kOhm to 222 kOhm) in normal mode, and the tester's 1 kOhm with the test gate in test mode. In test mode the trip point is L_k on atest. In normal mode vin_k solves amp(vin) = L_k(vin), and the tissue trip point is (vin_k - 0.2 mV) / 1 uA, where 0.2 mV is the charge that the two 100 nF double layers take in 10 us.
 
 The model bench (benches/model, a command bench in signoff/clare.toml) runs the block simulations at each corner through signoff's header and netlist, evaluates the model, and then bisects the transistor trip points of all seven comparators in both modes, each step a real strobe edge in the whole channel from its operating point.
 
@@ -126,52 +126,49 @@ The model bench (benches/model, a command bench in signoff/clare.toml) runs the 
 | comparator noise, estimate | .noise of the input pair at its integration bias, over the bandwidth 1/(2 T_int) of the integration time to the latch's onset (pair_noise.sp) |
 | transistor trip points | atest bisected in 3 steps over 4.8 mV either side of the model (0.6 mV resolution), and the DC input over the same span referred to the input. A trip in the outer steps is searched again over 19.2 mV (trips.sp) |
 
-The compared figure is the largest distance between the model's trip points and the transistors' over both modes and all seven comparators, at the amplifier output (normal mode referred by the measured gain). A second figure, a project row at 60 mV, is the largest distance of the model's tissue trip points from the code boundaries, at the output at the ideal gain of 8. The planted fault rg_unit_missing leaves one of the eight RG units out. The model then follows the gain of 7.0 from its block simulation and still agrees with the transistors, and the boundary row catches it (113.7 mV at tt).
+The compared figure is the largest distance between the model's trip points and the transistors' over both modes and all seven comparators, at the amplifier output (normal mode referred by the measured gain). A second figure, a project row at 60 mV, is the largest distance of the model's tissue trip points from the code boundaries, at the output at the ideal gain of 8. The planted fault rg_unit_missing leaves one of the eight RG units out, in the schematic and in the drawn amplifier. The model then follows the gain of 7.0 from its block simulation and still agrees with the transistors, and the boundary row catches it (114.05 mV at tt, with agreement at 1.8 mV, on the extracted amplifier in a scratch `signoff sim signoff/clare.toml model --corner tt` of a patched copy of commit b503ad9).
 
-Run records-2026-12-24-71c892d (`make records` at commit 71c892d, on the comparator with its unswitched tail and its pair's body on vdd) gave, from the model bench:
+Run records-2026-12-24-338f241 (`make records` at commit 338f241, every analog block from its extracted layout, the resized amplifier) gave, from the model bench:
 
 | corner | model against transistors, test / normal | model against the boundaries | gain | amplifier noise | comparator noise (estimate) | ngspice CPU |
 |---|---|---|---|---|---|---|
-| tt | 0.61 / 0.60 mV | 1.72 mV | 7.987 | 0.42 mV rms | 0.27 mV rms | 165 s |
-| ss_hot | 0.60 / 0.60 mV | 2.07 mV | 7.986 | 0.44 mV rms | 0.31 mV rms | 149 s |
-| ss_cold | 0.60 / 0.60 mV | 1.91 mV | 7.988 | 0.38 mV rms | 0.24 mV rms | 140 s |
-| ff_cold | 0.60 / 0.60 mV | 1.05 mV | 7.991 | 0.40 mV rms | 0.24 mV rms | 152 s |
+| tt | 0.60 / 0.60 mV | 1.37 mV | 7.960 | 0.33 mV rms | 0.27 mV rms | 79.0 s |
+| ss_hot | 0.60 / 0.60 mV | 1.70 mV | 7.961 | 0.35 mV rms | 0.31 mV rms | 80.4 s |
+| ss_cold | 0.60 / 0.60 mV | 1.76 mV | 7.958 | 0.30 mV rms | 0.24 mV rms | 73.7 s |
+| ff_cold | 0.60 / 0.60 mV | 0.80 mV | 7.959 | 0.30 mV rms | 0.24 mV rms | 74.3 s |
 
-The CPU time is the sum of the bench's ngspice runs, four corners at once on 8 cores, against the plan's 120 s a corner (pending list). The model and the transistors agree to 0.6 mV, which is the transistor search's resolution (half of its 1.2 mV last step). The offsets between stiff sources are -0.1 mV at every comparator and corner, at the 0.1 mV resolution of their search, since the sense routing is balanced. The residues are -0.42 mV to 0.30 mV in normal mode and -0.25 mV to 0.31 mV in test mode, against -5.2 mV to 12.4 mV on the switched tail (records-2026-12-24-b182495).
+The CPU time is the sum of the bench's ngspice runs, one corner at a time with no other simulation on the machine, against the plan's 120 s a corner. In records-2026-12-24-71c892d, four corners at once on 8 cores, the same bench took 140 s to 165 s, and in CI it shares the cores with every other bench (pending list). The model and the transistors agree to 0.6 mV, which is the transistor search's resolution (half of its 1.2 mV last step). The offsets between stiff sources are -0.1 mV at every comparator and corner, at the 0.1 mV resolution of their search, since the sense routing is balanced. The residues are -0.43 mV to 0.30 mV in normal mode and -0.25 mV to 0.30 mV in test mode, against -5.2 mV to 12.4 mV on the switched tail (records-2026-12-24-b182495). The extracted amplifier's gain in the model's DC block simulation is 7.958 to 7.961, and its output resistance 178 kOhm to 222 kOhm.
 
 ![trip points](plots/trip_points.png)
 
 ![amplifier output](plots/amp_tissue.png)
 
-From the model, the code against tissue resistance from 0 to 150 kOhm in 100 Ohm steps (records/model_curves.csv) rises monotonically from 0 to 7 at every corner, stepping within 0.7 kOhm of each boundary (10.1 kOhm to 10.7 kOhm for the first, 99.9 kOhm to 100.1 kOhm for the last).
+From the model, the code against tissue resistance from 0 to 150 kOhm in 100 Ohm steps (records/model_curves.csv) rises monotonically from 0 to 7 at every corner, stepping within 0.2 kOhm of each boundary (9.8 kOhm to 10.0 kOhm for the first, 100.1 kOhm for the last).
 
 The chance of a wrong code comes from the model with the offset sigmas of the mismatch records below (the amplifier's common to all seven comparators, each comparator's own, interpolated between T1, T4 and T7) and the noise above. It is the chance that any decision differs from the ideal thermometer, which bounds a wrong code from above, because the bubble vote can mend a wrong decision. The yield is the share of 1000 fixed-seed draws that read the exact code, from the model.
 
 | code centre | 5 kOhm | 17.5 kOhm | 32.5 kOhm | 47.5 kOhm | 62.5 kOhm | 77.5 kOhm | 92.5 kOhm | 120 kOhm |
 |---|---|---|---|---|---|---|---|---|
-| yield, tt | 0.992 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| yield, ss_hot | 0.991 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| yield, ss_cold | 0.979 | 1.000 | 1.000 | 0.999 | 1.000 | 0.998 | 0.999 | 1.000 |
-| yield, ff_cold | 0.994 | 0.999 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| chance of a wrong code, tt | 6.5e-3 | 1.3e-4 | 1.3e-4 | 1.3e-4 | 1.4e-4 | 1.4e-4 | 1.4e-4 | below 1e-20 |
-| chance of a wrong code, ss_hot | 6.2e-3 | 1.0e-4 | 1.0e-4 | 1.0e-4 | 1.0e-4 | 1.1e-4 | 1.1e-4 | below 1e-20 |
-| chance of a wrong code, ss_cold | 1.5e-2 | 6.6e-4 | 6.7e-4 | 6.7e-4 | 6.7e-4 | 6.8e-4 | 6.9e-4 | below 1e-19 |
-| chance of a wrong code, ff_cold | 4.8e-3 | 1.2e-4 | 1.2e-4 | 1.2e-4 | 1.2e-4 | 1.3e-4 | 1.3e-4 | below 1e-20 |
+| yield, every corner | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| chance of a wrong code, tt | 5.2e-10 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 |
+| chance of a wrong code, ss_hot | 3.7e-10 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 |
+| chance of a wrong code, ss_cold | 5.1e-9 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 |
+| chance of a wrong code, ff_cold | 3.2e-10 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 | below 1e-18 |
 
-Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, and ss_cold is the worst corner, where the amplifier's offset sigma is largest (17.1 mV). Against records-2026-12-24-b182495 the chances rose with the comparator's sigma (3.3 mV then, 4.0 mV now): at tt from 3.0e-3 to 6.5e-3 at 5 kOhm and from 1.1e-4 to 1.3e-4 at 47.5 kOhm. The amplifier's offset sigma, 15 mV to 17 mV and common to all seven decisions, is still the largest term.
+Every one of the 1000 draws read the exact code at every centre and corner. Code 0 is the weakest, because its centre lies 40 mV from T1 rather than 60 mV, and ss_cold is the worst corner, where the amplifier's offset sigma is largest (5.37 mV). Against records-2026-12-24-71c892d, made before the amplifier's resize (its sigma 14.8 mV to 17.1 mV on the schematic), the chance at 5 kOhm fell from 6.5e-3 to 5.2e-10 at tt and from 1.5e-2 to 5.1e-9 at ss_cold, and at the centres of codes 1 to 6 from 1.0e-4 to 6.9e-4 to below 1e-18, and the worst yield rose from 0.979 to 1.000. The amplifier's offset sigma (4.8 mV to 5.4 mV), common to all seven decisions, is now close to each comparator's own (3.9 mV to 4.1 mV).
 
 ![wrong code](plots/wrong_code.png)
 
 ## Mismatch records
 
-`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-ad41f5f, extracted comparator with its unswitched tail and its pair's body on vdd, each sample starting as the channel starts, after a throw-away strobe; schematic amplifier). records/sigmas.toml holds the sigmas that the model uses.
+`make records` also runs comp_offset and ia_offset with 30 fixed-seed samples at each corner (run records-2026-12-24-338f241: the extracted comparator with its unswitched tail and its pair's body on vdd, each sample starting as the channel starts, after a throw-away strobe; the extracted amplifier at its new sizes). records/sigmas.toml holds the sigmas that the model uses. The comparator's figures are the same as in records-2026-12-24-ad41f5f, made on the same comparator with the amplifier still a schematic, to the last digit; there the amplifier's sigma was 14.81 mV to 17.11 mV.
 
-| corner | amplifier output offset sigma | comparator offset sigma, T1 / T4 / T7 | comparator mean offset, T1 / T4 / T7 |
-|---|---|---|---|
-| tt | 15.12 mV | 4.01 / 4.03 / 4.06 mV | -0.56 / 0.42 / 1.61 mV |
-| ss_hot | 14.81 mV | 3.93 / 3.95 / 3.97 mV | -0.54 / 0.40 / 1.59 mV |
-| ss_cold | 17.11 mV | 3.89 / 3.93 / 3.94 mV | -0.62 / 0.37 / 1.56 mV |
-| ff_cold | 15.04 mV | 4.07 / 4.09 / 4.11 mV | -0.57 / 0.48 / 1.73 mV |
+| corner | amplifier output offset sigma | amplifier mean offset | comparator offset sigma, T1 / T4 / T7 | comparator mean offset, T1 / T4 / T7 |
+|---|---|---|---|---|
+| tt | 4.84 mV | 2.49 mV | 4.01 / 4.03 / 4.06 mV | -0.56 / 0.42 / 1.61 mV |
+| ss_hot | 4.76 mV | 2.16 mV | 3.93 / 3.95 / 3.97 mV | -0.54 / 0.40 / 1.59 mV |
+| ss_cold | 5.37 mV | 2.36 mV | 3.89 / 3.93 / 3.94 mV | -0.62 / 0.37 / 1.56 mV |
+| ff_cold | 4.80 mV | 3.06 mV | 4.07 / 4.09 / 4.11 mV | -0.57 / 0.48 / 1.73 mV |
 
 The comparator's sigma is about 0.7 mV above the switched tail's (3.17 mV to 3.42 mV in records-2026-12-24-b182495, measured without the throw-away strobe). The two cells differ in the tail's idle state, in the pair's body (vdd now, common then) and in the layout's sense routing; no run has split the 0.7 mV between them.
 
@@ -179,7 +176,7 @@ comp_offset stands the rest of the bank in as two merged groups of three, so its
 
 ![offset histograms](plots/offset_histograms.png)
 
-Decision time against overdrive at ss_hot (records/decision_overdrive.csv, run records-2026-12-24-71c892d: the bank of seven drawn comparators, comparator 4 at T4; its trip point is bisected first to 0.1 mV, -0.15 mV from T4, and each overdrive is taken from it; each run starts with a throw-away strobe that comparator 4 decides the other way; strobe pin to t4 at vdd_d/2):
+Decision time against overdrive at ss_hot (records/decision_overdrive.csv, run records-2026-12-24-338f241, the same figures as records-2026-12-24-71c892d: the bank of seven drawn comparators, comparator 4 at T4; its trip point is bisected first to 0.1 mV, -0.15 mV from T4, and each overdrive is taken from it; each run starts with a throw-away strobe that comparator 4 decides the other way; strobe pin to t4 at vdd_d/2):
 
 | overdrive | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV | 50 mV | 100 mV |
 |---|---|---|---|---|---|---|---|
