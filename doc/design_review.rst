@@ -176,9 +176,9 @@ the fix that went into the design (or the reason for none) and the run that cove
      - minor (margin)
      - The offsets are run once with the newer parameters set over the installed ones, and
        the datasheet states the margin.
-     - ``make kit_margin`` at tt and ff_cold: comparator 5.4 mV to 5.6 mV sigma against 10 mV,
-       amplifier output offset 22.4 mV sigma against its 20 mV budget (datasheet, Margin
-       against a kit update).
+     - ``make kit_margin`` at tt and ff_cold (commit 338f241, extracted): comparator 6.77 mV to
+       6.85 mV sigma against 10 mV, amplifier output offset 7.0 mV sigma against its 12 mV
+       project row (datasheet, Margin against a kit update).
    * - R15
      - The code rows can pass without a decision. The channel bench set no start state for
        the hold latches, and with the strobe held low tt 120 kOhm read 7 and ff_cold 5 kOhm
@@ -279,8 +279,9 @@ the fix that went into the design (or the reason for none) and the run that cove
    * - R26
      - The floorplan is never checked by signoff.
      - low
-     - Not fixed yet. The floorplan becomes the channel's macro with its own configuration
-       once the amplifier and the test mux are drawn, which is the next layout work.
+     - Not fixed yet. The amplifier and the test mux are drawn now (layout/clare_amp.py) and
+       signed off in clare_core.toml, but the floorplan places only the comparators over the
+       ladder, so the channel's macro with its own configuration is still to be drawn.
      - DRC and LVS of that macro, when it exists.
    * - R27
      - ``make demo`` failed on a fresh clone.

@@ -88,6 +88,8 @@ The supply row simulates the routed encoder on the kit's standard-cell SPICE wit
 | bias mirrors | 0.03 mV (0 %) | 0.10 mV (0 %) | 0.03 mV (0 %) | 0.12 mV (0 %) |
 | whole cell | 15.12 mV | 5.60 mV | 22.40 mV | 8.71 mV |
 
+The breakdown runs on the schematic, because it switches the mismatch of single devices in a copy of the cell. On the extraction, with every device split into its drawn units, the whole cell gives 4.84 mV at tt with the installed kit and 7.05 mV with the newer parameters (sections Mismatch records and Margin against a kit update).
+
 **Schematic against extracted.** `make amp_views` runs the amplifier's benches at every corner on the schematic (`signoff sim --schematic`) and on the extraction, at the same commit. At commit 338f241 (run amp-views-2026-12-24-338f241), each figure at its worst corner:
 
 | figure | limit | schematic | extracted | corner |
@@ -318,15 +320,15 @@ The integration gain is lowest at the fast, hot, low-supply crossing, where gm/I
 
 ## Margin against a kit update
 
-The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit b182495, extracted comparator, 30 samples; the installed column is the mismatch record records-2026-12-24-b182495). The geometry dependency of that change is not modelled. This record was made on the comparator with a switched tail and its pair's body on common, and it has not been run again on the present comparator, whose offset sigma with the installed kit is about 0.7 mV higher (section Mismatch records).
+The installed kit's sg13_hv mismatch parameters are older than the kit's change "Update LV- and HV-MOS mismatch parameter and model geometry dependency", which gives 8 mV·um and 0.01 (PMOS) and 9 mV·um and 0.008 (NMOS) for the threshold and mobility terms. `make kit_margin` sets those four values over the installed ones (records/kit_margin.toml, commit 338f241, the extracted comparator and the extracted, resized amplifier, 30 samples; the installed column is the mismatch record records-2026-12-24-338f241 of the same commit). The geometry dependency of that change is not modelled.
 
 | figure | installed kit | newer parameters | limit |
 |---|---|---|---|
-| comparator offset sigma T1 / T4 / T7, tt | 3.26 / 3.31 / 3.32 mV | 5.28 / 5.36 / 5.40 mV | 10 mV |
-| comparator offset sigma T1 / T4 / T7, ff_cold | 3.33 / 3.39 / 3.42 mV | 5.36 / 5.43 / 5.46 mV | 10 mV |
-| amplifier output offset sigma, tt / ff_cold | 15.1 / 15.0 mV | 22.4 / 22.3 mV | 20 mV budget |
+| comparator offset sigma T1 / T4 / T7, tt | 4.01 / 4.03 / 4.06 mV | 6.77 / 6.81 / 6.82 mV | 10 mV (6 mV stretch) |
+| comparator offset sigma T1 / T4 / T7, ff_cold | 4.07 / 4.09 / 4.11 mV | 6.81 / 6.83 / 6.85 mV | 10 mV (6 mV stretch) |
+| amplifier output offset sigma, tt / ff_cold | 4.84 / 4.80 mV | 7.05 / 7.01 mV | 12 mV (project row); 14 mV with the newer parameters |
 
-With the newer parameters the comparator still meets its row and the stretch target. The amplifier offset misses its 20 mV budget, which is a project row and not a limit of the specification. It would sit 2.7 sigma inside the 60 mV from a code centre to its trip points instead of 3.7 sigma.
+With the newer parameters the comparator still meets its row but not the 6 mV stretch target, and the amplifier meets both its project row and the 14 mV that the amplifier's resize set for the newer parameters. Together the two would leave the 60 mV from a code centre to its trip points 6.1 sigma wide (sqrt(7.05² + 6.81²) = 9.8 mV at tt) and the 40 mV of code 0 4.1 sigma wide, against 9.5 and 6.4 sigma with the installed kit. Before the resize the amplifier gave 22.4 mV with the newer parameters (commit b182495, schematic).
 
 ## Limitations
 
