@@ -81,7 +81,7 @@ the fix that went into the design (or the reason for none) and the run that cove
      - The model bench finds the trip points of all seven comparators through the IA and
        through 1 kOhm plus the gate (row model_trip_agreement, 1.8 mV to 3.0 mV in
        clare-ci-4 on the switched tail, 0.60 mV to 0.61 mV in clare-ci-5 on the unswitched
-       one). The residues of the two modes differed by up to 13.5 mV on the switched tail
+       one, 0.60 mV in clare-ci-6 with every analog block extracted). The residues of the two modes differed by up to 13.5 mV on the switched tail
        (run records-2026-12-24-b182495) and by under 0.2 mV on the unswitched one (run
        records-2026-12-24-71c892d).
    * - R8

@@ -2,7 +2,7 @@
 
 CLARE measures the tissue resistance between two stimulation electrodes and reports it as a 3-bit code. The stimulator drives 1 uA through the electrode pair, the amplifier gives amp = vref - 8 (vin_p - vin_n), and 10 us into the first phase seven sense amplifiers compare amp with the taps of a resistor ladder hung from the same vref. The encoder turns the seven decisions into the code.
 
-Every analog block is drawn (layout/clare_core.py and layout/clare_amp.py), and every row simulates their extracted netlists. Unless a figure names another run, it comes from run clare-ci-5, the `.ci/run` of commit 44ac5b2 described in the README, in which the amplifier and the test mux were still schematics with estimated wire loads.
+Every analog block is drawn (layout/clare_core.py and layout/clare_amp.py), and every row simulates their extracted netlists. Unless a figure names another run, it comes from run clare-ci-6, the `.ci/run` of commit 2cfc5c6 described in the README.
 
 ## Codes
 
@@ -38,26 +38,26 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 
 | figure | specification | result | corner | view |
 |---|---|---|---|---|
-| code at each code centre, nominal devices, every hold latch starting opposite | exact | exact at all 8 centres | every corner, and at vref 1.188 V and 1.212 V | comparator, ladder, shifters extracted |
-| code in mismatch | within one code | exact in all 10 samples at all 8 centres | tt | comparator, ladder, shifters extracted |
-| code 3 at 47.5 kOhm with test_en falling 10 us before the strobe, atest at 0.3 V | exact | exact | every corner | comparator, ladder, shifters extracted |
+| code at each code centre, nominal devices, every hold latch starting opposite | exact | exact at all 8 centres | every corner, and at vref 1.188 V and 1.212 V | every analog block extracted |
+| code in mismatch | within one code | exact in all 10 samples at all 8 centres | tt | every analog block extracted |
+| code 3 at 47.5 kOhm with test_en falling 10 us before the strobe, atest at 0.3 V | exact | exact | every corner | every analog block extracted |
 | latch offset sigma, untrimmed, T1 / T4 / T7, from the channel's start state | 10 mV (6 mV stretch) | 4.07 / 4.09 / 4.11 mV | ff_cold, worst corner, 30 samples | extracted |
 | comparator offset between stiff sources, T1, T4 and T7 (project row) | 0.5 mV | 0.15 mV | ff_cold | extracted |
 | decision time, slowest of comparators 1, 4 and 7 at 5 mV either side of their own trip points, strobe pin to t | 20 ns | 10.07 ns | ss_hot | extracted |
-| model trip points against the transistors, both modes | 12 mV | 0.60 mV to 0.61 mV | every corner | model against comparator, ladder, shifters extracted |
-| model trip points against the code boundaries | 60 mV (project row) | 1.05 mV to 2.07 mV | every corner | model |
-| amplifier gain | 8 within 5 % | 7.996 to 8.013 | every corner | schematic |
-| amplifier settling to 30 mV | 10 us | 2.64 us | ss_hot, 100 kOhm | schematic |
-| amplifier CMRR at 1 kHz | 60 dB | 98.1 dB worst of 30 | tt | schematic |
-| follower loop phase margin | 45 deg | 64.8 deg | ss_cold | schematic |
-| amplifier output offset sigma at 47.5 kOhm | 20 mV (budget) | 14.8 to 17.1 mV | ss_cold worst, 30 samples | schematic |
-| supply current from vdd, vdd_d and vref, encoder clocked at 50 MHz | 120 uA | 101.0 uA | tt, 3.3 V | comparator, ladder, shifters extracted, encoder routed |
+| model trip points against the transistors, both modes | 12 mV | 0.60 mV | every corner | model against every analog block extracted |
+| model trip points against the code boundaries | 60 mV (project row) | 0.80 mV to 1.76 mV | every corner | model |
+| amplifier gain | 8 within 5 % | 7.973 to 8.002 | every corner | extracted |
+| amplifier settling to 30 mV | 10 us | 3.07 us | ss_hot, 100 kOhm | extracted |
+| amplifier CMRR at 1 kHz | 60 dB | 78.8 dB worst of 30 | tt | extracted |
+| follower loop phase margin | 45 deg | 70.8 deg | ss_cold | extracted |
+| amplifier output offset sigma at 47.5 kOhm | 12 mV (project row) | 4.76 to 5.37 mV | ss_cold worst, 30 samples | extracted |
+| supply current from vdd, vdd_d and vref, encoder clocked at 50 MHz | 120 uA | 101.3 uA | tt, 3.3 V | every analog block extracted, encoder routed |
 | comparator integration gain at T1, T4 and T7 | 4 | 6.03 to 7.46 | every corner, nominal | extracted |
 | ladder tap error, vref through 500 Ohm | 7 mV | 2.23 mV | ff_cold | extracted |
-| mux on resistance, 0.2 V to 1.3 V | 5 kOhm | 2.35 kOhm | ss_hot | schematic |
+| mux on resistance, 0.2 V to 1.3 V | 5 kOhm | 2.35 kOhm | ss_hot | extracted |
 | level shifter delay, strobe and strobe_b | 5 ns | 3.57 ns (2.79 ns at slow, -20 C, 3.6 V, vdd_d 1.08 V) | ss_hot | extracted |
 
-The supply row simulates the routed encoder on the kit's standard-cell SPICE with its wire capacitance, clocked for 50 cycles around capture, and adds the clocked cycles' own current over the idle encoder for the rest of the measurement (pending list). At tt the whole IP draws 87.0 uA with the clock stopped, and the clock adds 14.3 uA.
+The supply row simulates the routed encoder on the kit's standard-cell SPICE with its wire capacitance, clocked for 50 cycles around capture, and adds the clocked cycles' own current over the idle encoder for the rest of the measurement (pending list). At tt the whole IP draws 87.3 uA with the clock stopped, and the clock adds 14.3 uA.
 
 ## Design notes
 
@@ -102,7 +102,7 @@ The breakdown runs on the schematic, because it switches the mismatch of single 
 | output offset sigma at 47.5 kOhm, 30 samples | 12 mV (project row) | 6.17 mV | 5.37 mV | ss_cold |
 | current from vdd before the pulse | | 30.86 uA | 30.64 uA | ff_cold, the highest |
 
-The extraction splits every device into its drawn units, and each unit draws its own mismatch, so the same seeds give other samples on the extraction than on the schematic. A sigma over 30 samples is only good to about 13 %, so the two offset figures agree. The extracted wiring adds 285 fF and 292 fF to y_p and y_n, most of it the gate area that Magic counts as poly over substrate (section Limitations), and the settling at ss_hot grows by 0.09 us.
+The extraction splits every device into its drawn units, and each unit draws its own mismatch, so the same seeds give other samples on the extraction than on the schematic. A sigma over 30 samples is only good to about 13 %, so the two offset figures agree. The extracted wiring adds 285 fF and 292 fF to y_p and y_n, most of it the gate area that Magic counts as poly over substrate (section Limitations), and the settling at ss_hot grows by 0.09 us. Against the sizes before the resize (run clare-ci-5, schematic), settling at ss_hot went from 2.64 us to 3.07 us, the phase margin at ss_cold from 64.8 deg to 70.8 deg, and the CMRR's worst sample at tt from 98.1 dB to 78.8 dB. The CMRR's fall has not been traced to a device group; it keeps 18.8 dB over its 60 dB limit.
 
 **Cells.** clare_ia_core and clare_ia are 228.0 x 225.0 um (51293 um²), clare_mux 46.5 x 48.6 um (2260 um²), both in the section Layout with their matching and plots. `signoff run signoff/clare_core.toml` judges each cell alone on its extraction: the amplifier core's gain at every corner (ia_gain, ia_step with the extracted ladder and mux around it) and the mux's on resistance at every corner (mux_on_resistance, mux_ron).
 

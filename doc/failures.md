@@ -109,7 +109,7 @@ The groups' variances add up to 84 % and 79 % of the whole cell's, which is with
 
 **Offsets against a stiff bus ran out of their window.** The first comparator block simulation held only the bus input on a stiff source and left the tap on the ladder. Every comparator then tripped more than 12.8 mV above its tap, because the pair's common node kicks the tap up through its 20 kOhm to 70 kOhm while the stiff bus does not move. The offsets are now taken between stiff sources on both inputs (0.5 mV to 1.3 mV), and the kickback of the real tap and the shared bus goes into the residue of each mode.
 
-**Model bench over its CPU ceiling.** With each transistor trip point bisected over 12.8 mV in 5 steps, the bench took 132 s of ngspice CPU at tt against 120 s, at about 1.3 s a decision in the whole channel, a quarter of it in the operating point. The operating points now start from .nodeset files that one run writes for both modes, and the searches take 3 steps over 4.8 mV around the model, with a wider search only for a trip in the outer steps. It took 93.8 s to 104.5 s in CI on the switched-tail comparator (clare-ci-4) and takes 203 s to 217 s on the unswitched one (clare-ci-5, pending list).
+**Model bench over its CPU ceiling.** With each transistor trip point bisected over 12.8 mV in 5 steps, the bench took 132 s of ngspice CPU at tt against 120 s, at about 1.3 s a decision in the whole channel, a quarter of it in the operating point. The operating points now start from .nodeset files that one run writes for both modes, and the searches take 3 steps over 4.8 mV around the model, with a wider search only for a trip in the outer steps. It took 93.8 s to 104.5 s in CI on the switched-tail comparator (clare-ci-4), 203 s to 217 s on the unswitched one (clare-ci-5), and 94.4 s to 102.2 s in clare-ci-6 with the amplifier and the mux extracted, and 73.7 s to 80.4 s one corner at a time with no other simulation running (records-2026-12-24-338f241). The bench's search did not change between clare-ci-5 and clare-ci-6, and the whole CI run took 2192 s against 5013 s, so the load on the machine accounts for at least part of the difference; no run has separated it from the change of the amplifier's view.
 
 **Gear stalled on ibias at ff_cold.** One test-mode step stopped with "timestep too small" at 0.83 ns, before the strobe, on the node ibias. Trapezoidal integration passed the same step. The model's decks now use trapezoidal integration and run a stalled step again with Gear.
 
