@@ -151,20 +151,14 @@ kit_margin:
 	@$(PYTHON) records/row_table.py --allow-missed build/kit_margin/*.log
 
 # the amplifier's rows on its schematic and on its extraction at every corner, same commit and benches
-AMP_VIEW_BENCHES := ia_step ia_loop
-AMP_VIEW_MISMATCH := ia_cmrr.tt ia_offset.ss_cold
+# (BENCH.CORNER: ia_step and ia_loop at every corner, the mismatch benches at their worst corner)
+AMP_VIEW_RUNS = $(foreach corner,$(RECORD_CORNERS),ia_step.$(corner) ia_loop.$(corner)) ia_cmrr.tt ia_offset.ss_cold
 .PHONY: amp_views
 amp_views: layout
 	@rm -rf build/amp_views && mkdir -p build/amp_views/schematic build/amp_views/extracted
 	@for view in schematic extracted; do \
 	  flag=$$( [ $$view = schematic ] && echo --schematic ); \
-	  for corner in $(RECORD_CORNERS); do \
-	    for bench in $(AMP_VIEW_BENCHES); do \
-	      $(SIGNOFF) sim signoff/clare.toml $$bench --corner $$corner $$flag -j $(RECORD_JOBS) \
-	        --out build/amp_views/$$view/$$bench/$$corner > build/amp_views/$$view/$$bench.$$corner.log 2>&1; \
-	    done; \
-	  done; \
-	  for run in $(AMP_VIEW_MISMATCH); do \
+	  for run in $(AMP_VIEW_RUNS); do \
 	    bench=$${run%.*}; corner=$${run#*.}; \
 	    $(SIGNOFF) sim signoff/clare.toml $$bench --corner $$corner $$flag -j $(RECORD_JOBS) \
 	      --out build/amp_views/$$view/$$bench/$$corner > build/amp_views/$$view/$$bench.$$corner.log 2>&1; \

@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from clare_core import (GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, Pen,
-                        active_size, label, make_devices, place, um)
+                        active_size, label, make_devices, place, um, write_cells)
 
 HERE = Path(__file__).resolve().parent
 
@@ -637,10 +637,7 @@ def main():
     table.update(unit_cells(parts))
     devices = make_devices(arguments.out, table, "amp_devices")
     core, labels, straps = draw_ia_core(devices, core_ports, joins, parts)
-    for top in (draw_mux(devices), core, draw_ia(devices, core, labels, straps, ports, joins)):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(top, *top.dependencies(True))
-        library.write_gds(str(arguments.out / f"{top.name}.gds"))
+    write_cells(arguments.out, (draw_mux(devices), core, draw_ia(devices, core, labels, straps, ports, joins)))
     return 0
 
 

@@ -899,6 +899,14 @@ def draw_core(devices, comp, ladder):
     return core
 
 
+def write_cells(folder, tops):
+    """Writes each top cell with its dependencies to FOLDER/NAME.gds."""
+    for top in tops:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, *top.dependencies(True))
+        library.write_gds(str(folder / f"{top.name}.gds"))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/layout"))
@@ -911,10 +919,7 @@ def main():
     ladder = draw_ladder(devices)
     core = draw_core(devices, comp, ladder)
 
-    for top in (comp, lvlup, ladder, core):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(top, *top.dependencies(True))
-        library.write_gds(str(arguments.out / f"{top.name}.gds"))
+    write_cells(arguments.out, (comp, lvlup, ladder, core))
     return 0
 
 
