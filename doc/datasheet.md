@@ -73,7 +73,7 @@ The supply row simulates the routed encoder on the kit's standard-cell SPICE wit
 
 ## Amplifier
 
-**Sizes.** The shunts and their copies set most of the output offset through their threshold, so they are long: w = 48 um, l = 20 um in four fingers (gm/ID 8.2 at 5 uA), under w = 64 um, l = 2 um cascodes. The followers are w = 120 um, l = 4 um in eight fingers (gm/ID 17.7 at 2 uA), the X sources seven w = 8 um, l = 12 um units of the ibias master, the 2 uA sinks two w = 8 um, l = 32 um units of their master, and the fold mirror w = 24 um, l = 12 um under w = 40 um, l = 1 um cascodes. R1 is two and RG eight rppd units of 25 kOhm (w = 1 um, l = 97 um). The current sources are made longer rather than wider, because in strong inversion their current mismatch falls with L and hardly with W. The shunts' length trades offset against settling, since their gates load Y (doc/failures.md, Amplifier).
+**Sizes.** (gm/ID from the committed tables in sizing/tables, as noted beside each device in cells/clare_ia.sp.) The shunts and their copies set most of the output offset through their threshold, so they are long: w = 48 um, l = 20 um in four fingers (gm/ID 8.2 at 5 uA), under w = 64 um, l = 2 um cascodes. The followers are w = 120 um, l = 4 um in eight fingers (gm/ID 17.7 at 2 uA), the X sources seven w = 8 um, l = 12 um units of the ibias master, the 2 uA sinks two w = 8 um, l = 32 um units of their master, and the fold mirror w = 24 um, l = 12 um under w = 40 um, l = 1 um cascodes. R1 is two and RG eight rppd units of 25 kOhm (w = 1 um, l = 97 um). The current sources are made longer rather than wider, because in strong inversion their current mismatch falls with L and hardly with W. The shunts' length trades offset against settling, since their gates load Y (doc/failures.md, Amplifier).
 
 **Offset breakdown.** `make ia_breakdown` runs ia_offset at tt with 30 fixed-seed samples on copies of the schematic cell that leave one device group's mismatch on and give every other device mm_ok=0, once with the installed kit and once with the newer mismatch parameters of the section Margin against a kit update. The sizes before are those of run records-2026-12-24-14d522b (the record committed in 0ef18cd), the sizes after those of run records-2026-12-24-44d6cfa (records/ia_breakdown.csv and records/ia_breakdown_kit.csv). The share is the group's variance over the whole cell's, and the shares add up to 73 % to 85 % of it, within the scatter of 30 samples.
 

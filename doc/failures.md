@@ -29,6 +29,8 @@ The groups' variances add up to 84 % and 79 % of the whole cell's, which is with
 
 **Resized amplifier.** At commit 44d6cfa, with the large devices split into fingers (ng) for a common-centroid layout, ia_offset gives 5.54 mV to 6.17 mV sigma (ss_cold) over 30 samples and 5.24 mV to 5.91 mV over 100, and 8.71 mV at tt with the newer parameters (7.94 mV to 8.00 mV over 100 samples at tt and ff_cold). The mean offset is 2.0 mV to 3.5 mV, of which 1.7 mV is there with no mismatch at all. The fingers changed the draws that the devices get (the ss_cold samples correlate only 0.36 with those before), so the 30-sample sigma there moved from 7.38 mV to 6.17 mV with the same seeds. A 30-sample sigma is only good to about 13 %. Gain is 7.972 to 8.002, settling 3.00 us at ss_hot, copy ratio 0.9958 at worst, phase margin 70.2 deg at ss_cold and CMRR 78.9 dB (tt, worst of 30). At the crossings of records/crossings.toml the gain is 7.972 to 7.995, settling 2.80 us and the copy ratio 0.9956. At full scale the n-side shunt and its copy sit up to 0.03 V inside triode (ff_cold, 0.4 V input), and the copy cascode keeps 0.03 V above saturation at 0.4 V output (ss_hot), so the 0.4 V floor of the output now binds the shunts as well as the cascodes. The breakdown of the new sizes is in records/ia_breakdown.csv. The shunts and copies still lead with 34 % of the variance, then the followers (16 %), X sources (13 %) and sinks (12 %), and with the newer parameters the followers (20 %) come close to the shunts (24 %). In an operating point at tt the amplifier draws 28.8 uA from vdd, 0.6 uA more than before.
 
+**Copy currents read by device name.** ia_step read the copy ratio, and ia_loop compared its open loop's operating point with the closed cell, from the drain currents of named devices (`@n.xdut.xcore.xmcp...[ids]`). Once the amplifier is simulated from its extraction those names are gone, because signoff renumbers extracted devices. The amplifier is now drawn as clare_ia_core, with the shunt and copy sources on ports of their own and the follower loops open between Y and G, and clare_ia adds the Metal4 straps that close them. ia_step returns the four sources to ground through 0 V sources that read the currents, and ia_loop compares the shunt gates and the output of the open cell with those of the plain clare_ia (0.00028 to 0.00043 ppm at tt on the extraction, commit 6f90987).
+
 ## Comparator and level shifter
 
 **Stacked PMOS latch at T7.** With the planned PMOS latch under the input pair, the pair's drains had to reach about 1.4 V before regeneration. At the T7 common mode (0.40 V) the pair went into triode and both sense nodes rose together to 0.8 V. The pair now drives an NMOS latch directly, and winner detectors follow the sense nodes.
