@@ -35,7 +35,7 @@ Every figure comes from `signoff run` on signoff/clare.toml and signoff/clare_co
 | amplifier gain, in the channel's configuration and on clare_ia_core alone (project row) | 7.6 to 8.4 | 7.973 to 8.002 | every corner | extracted | clare-ci-6 |
 | amplifier settling to 0.25 LSB | 10 us | 3.07 us | ss_hot | extracted | clare-ci-6 |
 | amplifier copy ratio at 0.5 V and 1.4 V common mode (project row) | 0.99 to 1.01 | 0.9958 | ff_cold | extracted | clare-ci-6 |
-| amplifier CMRR at 1 kHz, worst of 30 samples | 60 dB | 78.8 dB | tt | extracted | clare-ci-6 |
+| amplifier CMRR at 1 kHz, worst of 30 samples at 50 mV input and 0.9 V common mode, lower towards full-scale input | 60 dB | 78.8 dB | tt | extracted | clare-ci-6 |
 | follower loop phase margin | 45 deg | 70.8 deg | ss_cold | extracted | clare-ci-6 |
 | amplifier output offset sigma (project row) | 12 mV | 5.37 mV | ss_cold | extracted | clare-ci-6 |
 | mux on resistance, in the channel's configuration and on clare_mux alone (project row) | 5 kOhm | 2.35 kOhm | ss_hot | extracted | clare-ci-6 |

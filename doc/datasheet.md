@@ -48,7 +48,7 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 | model trip points against the code boundaries | 60 mV (project row) | 0.80 mV to 1.76 mV | every corner | model |
 | amplifier gain | 8 within 5 % | 7.973 to 8.002 | every corner | extracted |
 | amplifier settling to 30 mV | 10 us | 3.07 us | ss_hot, 100 kOhm | extracted |
-| amplifier CMRR at 1 kHz | 60 dB | 78.8 dB worst of 30 | tt | extracted |
+| amplifier CMRR at 1 kHz | 60 dB | 78.8 dB worst of 30 at 50 mV input and 0.9 V common mode | tt | extracted |
 | follower loop phase margin | 45 deg | 70.8 deg | ss_cold | extracted |
 | amplifier output offset sigma at 47.5 kOhm | 12 mV (project row) | 4.76 to 5.37 mV | ss_cold worst, 30 samples | extracted |
 | supply current from vdd, vdd_d and vref, encoder clocked at 50 MHz | 120 uA | 101.3 uA | tt, 3.3 V | every analog block extracted, encoder routed |
@@ -58,6 +58,8 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 | level shifter delay, strobe and strobe_b | 5 ns | 3.57 ns (2.79 ns at slow, -20 C, 3.6 V, vdd_d 1.08 V) | ss_hot | extracted |
 
 The supply row simulates the routed encoder on the kit's standard-cell SPICE with its wire capacitance, clocked for 50 cycles around capture, and adds the clocked cycles' own current over the idle encoder for the rest of the measurement (pending list). At tt the whole IP draws 87.3 uA with the clock stopped, and the clock adds 14.3 uA.
+
+The CMRR row gives the one operating point that ia_cmrr measures, 50 mV input at 0.9 V common mode. Towards full-scale input the CMRR is lower, because the n-side shunt and its copy approach triode there.
 
 ## Design notes
 
@@ -97,12 +99,12 @@ The breakdown runs on the schematic, because it switches the mismatch of single 
 | gain, lowest of 10 kOhm and 100 kOhm | 7.6 to 8.4 | 7.972 | 7.973 | ss_cold |
 | settling to 30 mV at 100 kOhm | 10 us | 2.98 us | 3.07 us | ss_hot |
 | copy ratio, furthest from 1, 0.5 V and 1.4 V common mode | 0.99 to 1.01 | 0.9958 | 0.9958 | ff_cold |
-| CMRR at 1 kHz, worst of 30 samples | 60 dB | 78.9 dB | 78.8 dB | tt |
+| CMRR at 1 kHz, worst of 30 samples at 50 mV input and 0.9 V common mode | 60 dB | 78.9 dB | 78.8 dB | tt |
 | follower loop phase margin | 45 deg | 70.2 deg | 70.8 deg | ss_cold |
 | output offset sigma at 47.5 kOhm, 30 samples | 12 mV (project row) | 6.17 mV | 5.37 mV | ss_cold |
 | current from vdd before the pulse | | 30.86 uA | 30.64 uA | ff_cold, the highest |
 
-The extraction splits every device into its drawn units, and each unit draws its own mismatch, so the same seeds give other samples on the extraction than on the schematic. A sigma over 30 samples is only good to about 13 %, so the two offset figures agree. The extracted wiring adds 285 fF and 292 fF to y_p and y_n, most of it the gate area that Magic counts as poly over substrate (section Limitations), and the settling at ss_hot grows by 0.09 us. Against the sizes before the resize (run clare-ci-5, schematic), settling at ss_hot went from 2.64 us to 3.07 us, the phase margin at ss_cold from 64.8 deg to 70.8 deg, and the CMRR's worst sample at tt from 98.1 dB to 78.8 dB. The CMRR's fall has not been traced to a device group; it keeps 18.8 dB over its 60 dB limit.
+The extraction splits every device into its drawn units, and each unit draws its own mismatch, so the same seeds give other samples on the extraction than on the schematic. A sigma over 30 samples is only good to about 13 %, so the two offset figures agree. The extracted wiring adds 285 fF and 292 fF to y_p and y_n, most of it the gate area that Magic counts as poly over substrate (section Limitations), and the settling at ss_hot grows by 0.09 us. Against the sizes before the resize (run clare-ci-5, schematic), settling at ss_hot went from 2.64 us to 3.07 us, the phase margin at ss_cold from 64.8 deg to 70.8 deg, and the CMRR's worst sample at tt from 98.1 dB to 78.8 dB. The CMRR's fall has not been traced to a device group; at 50 mV input it keeps 18.8 dB over its 60 dB limit.
 
 **Cells.** clare_ia_core and clare_ia are 228.0 x 225.0 um (51293 um²), clare_mux 46.5 x 48.6 um (2260 um²), both in the section Layout with their matching and plots. `signoff run signoff/clare_core.toml` judges each cell alone on its extraction: the amplifier core's gain at every corner (ia_gain, ia_step with the extracted ladder and mux around it) and the mux's on resistance at every corner (mux_on_resistance, mux_ron).
 
