@@ -289,12 +289,6 @@ the fix that went into the design (or the reason for none) and the run that cove
      - demo depends on the layout, and .ci/run runs ``make demo`` on its fresh clone before
        ``make check``.
      - .ci/run, with an empty HOME.
-   * - R28
-     - The CMRR was given with no input condition, but ia_cmrr measures it at 50 mV input
-       only, and it is lower towards full scale.
-     - low
-     - Every CMRR row in the documents gives its condition.
-     - ia_cmrr (row ia_cmrr).
 
 Review of the comparator's idle state
 -------------------------------------
