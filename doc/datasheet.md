@@ -59,7 +59,7 @@ Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 85 C), ss_cold (2.7 V, -20 C), ff_cold
 
 The supply row simulates the routed encoder on the kit's standard-cell SPICE with its wire capacitance, clocked for 50 cycles around capture, and adds the clocked cycles' own current over the idle encoder for the rest of the measurement (pending list). At tt the whole IP draws 87.3 uA with the clock stopped, and the clock adds 14.3 uA.
 
-The CMRR row gives the one operating point that ia_cmrr measures, 50 mV input at 0.9 V common mode. Towards full-scale input the CMRR is lower, because the n-side shunt and its copy approach triode there.
+Towards full-scale input the CMRR is lower than in its row, because the n-side shunt and its copy approach triode there.
 
 ## Design notes
 
